@@ -65,8 +65,13 @@ bench/%.sp:
 layout pex model-check cal-stats:
 	@echo "$@: not built yet"; exit 1
 
+# measurement library tests
+.PHONY: measure-tests
+measure-tests:
+	$(PYTHON) tests/run_measure_tests.py
+
 # signoff on every configuration
-test: cosim
+test: measure-tests cosim
 ifeq ($(SIGNOFF_CONFIGS),)
 	@echo "test: no signoff configuration in signoff/" >&2; exit 1
 else

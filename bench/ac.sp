@@ -49,6 +49,11 @@ IBAMP ibamp 0 100n
 CLP outp 0 4.5p
 CLN outn 0 4.5p
 
+* Start the operating point search near the intended levels, because the
+* common-mode loops also admit a state with the first stage cut off.
+.nodeset v(xamp.vgp)=0.37 v(xamp.vgn)=0.37 v(xamp.o1p)=0.34 v(xamp.o1n)=0.34
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2}
+
 * differential loop, opened at the feedback chopper input
 EDP fbp injp outp 0 1
 EDN fbn injn outn 0 1

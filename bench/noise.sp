@@ -45,6 +45,11 @@ xamp vdd 0 inp inn outp outn ibias clk cal calb cmp
 CLP outp 0 4.5p
 CLN outn 0 4.5p
 
+* Start the operating point search near the intended levels, because the
+* common-mode loops also admit a state with the first stage cut off.
+.nodeset v(xamp.vgp)=0.37 v(xamp.vgn)=0.37 v(xamp.o1p)=0.34 v(xamp.o1n)=0.34
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2}
+
 .control
 set num_threads=1
 noise v(outp,outn) VIND dec 20 100 100k

@@ -9,11 +9,19 @@ Bgic gic 0 V=(v(inp) - v(inn)) * cos(2 * pi * fsig * time)
 .meas tran out_cos integ v(goc) from={tw0} to={tw1}
 .meas tran in_sin integ v(gis) from={tw0} to={tw1}
 .meas tran in_cos integ v(gic) from={tw0} to={tw1}
-.meas tran gain_db param='20 * log10(sqrt(out_sin * out_sin + out_cos * out_cos) / sqrt(in_sin * in_sin + in_cos * in_cos))'
+
+* Find the end of the window, so that a window past the end of the run fails
+* every figure below. integ and avg stop at the end of the run without a word.
+.meas tran window_end when time={tw1}
+
+* amplitudes and gain
+.meas tran out_amp param='2 * sqrt(out_sin * out_sin + out_cos * out_cos) / (window_end - tw0)'
+.meas tran in_amp param='2 * sqrt(in_sin * in_sin + in_cos * in_cos) / (window_end - tw0)'
+.meas tran gain_db param='20 * log10(out_amp / in_amp)'
 
 * supply power in the same window
-.meas tran supply_a avg i(VSUP) from={tw0} to={tw1}
-.meas tran power_uw param='-supply_a * vdd * 1e6'
+.meas tran supply_c integ i(VSUP) from={tw0} to={tw1}
+.meas tran power_uw param='-supply_c / (window_end - tw0) * vdd * 1e6'
 
 * whole clock periods with CAL high
 .meas tran cal_start when v(xdut.cal)={vdd / 2} rise=1
