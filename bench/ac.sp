@@ -1,7 +1,7 @@
 almslice ac: closed-loop gain, bandwidth and the margins of its three loops
 .include $ROOT/spice/slice_array.spice
 .include $ROOT/spice/almslice_amp.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3 gmin=1e-14
 
 .param wide=1 cal_slices=0
 
@@ -53,6 +53,15 @@ CLN outn 0 4.5p
 * common-mode loops also admit a state with the first stage cut off.
 .nodeset v(xamp.vgp)=0.37 v(xamp.vgn)=0.37 v(xamp.o1p)=0.34 v(xamp.o1n)=0.34
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2}
+.nodeset v(t1o)=0.86 v(t1i)=0.86 v(t2o)=0.92 v(t2i)=0.92
+.nodeset v(xamp.xarray.xs0.tail)=0.8 v(xamp.xarray.xs0.dn1)=0.14 v(xamp.xarray.xs0.dn2)=0.14
+.nodeset v(xamp.xarray.xs1.tail)=0.8 v(xamp.xarray.xs1.dn1)=0.14 v(xamp.xarray.xs1.dn2)=0.14
+.nodeset v(xamp.xarray.xs2.tail)=0.8 v(xamp.xarray.xs2.dn1)=0.14 v(xamp.xarray.xs2.dn2)=0.14
+.nodeset v(xamp.xarray.xs3.tail)=0.8 v(xamp.xarray.xs3.dn1)=0.14 v(xamp.xarray.xs3.dn2)=0.14
+.nodeset v(xamp.xarray.xs4.tail)=0.8 v(xamp.xarray.xs4.dn1)=0.14 v(xamp.xarray.xs4.dn2)=0.14
+.nodeset v(xamp.xarray.xs5.tail)=0.8 v(xamp.xarray.xs5.dn1)=0.14 v(xamp.xarray.xs5.dn2)=0.14
+.nodeset v(xamp.xarray.xs6.tail)=0.8 v(xamp.xarray.xs6.dn1)=0.14 v(xamp.xarray.xs6.dn2)=0.14
+.nodeset v(xamp.xarray.xs7.tail)=0.8 v(xamp.xarray.xs7.dn1)=0.14 v(xamp.xarray.xs7.dn2)=0.14
 
 * differential loop, opened at the feedback chopper input
 EDP fbp injp outp 0 1

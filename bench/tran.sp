@@ -47,9 +47,11 @@ CLN outn 0 4.5p
 set num_threads=1
 save v(outp) v(outn) v(inp) v(inn) v(done) v(xdut.cal) i(vsup) v(gos) v(goc) v(gis) v(gic)
 run
-print gain_db power_uw cal_cycles
 set wr_singlescale
 set wr_vecnames
 wrdata outputs.txt v(outp) v(outn) v(done)
+
+* Quit here, because batch mode would run the .tran line a second time.
+quit
 .endc
 .end

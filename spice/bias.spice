@@ -19,10 +19,12 @@ XD5 VBN VBN VSS VSS sg13_lv_nmos w=1u l=4u          $ NMOS bias unit, 25 nA
 
 * pseudoresistor gate
 * XRB stands on VCMI, as the pseudoresistor devices do, and runs 25 nA at
-* 5000 times their width over length, so each of them conducts about 5 pA
-* in forward saturation and about 5 GOhm near zero bias at every corner.
+* 6280 times the width over length of their chain, so Rb follows the bias
+* current and sits near 6 GOhm at every corner. Its fingers are as narrow as
+* the chain devices, because the narrow-width threshold shift would otherwise
+* move the ratio between corners.
 XP7 VRB IBIAS VDD VDD sg13_lv_pmos w=1u l=4u        $ 25 nA
-XRB VRB VRB VCMI VSS sg13_lv_nmos w=376u l=4u ng=8  $ 94 times W/L of 0.15u/4u, two such in series per pseudoresistor
+XRB VRB VRB VCMI VSS sg13_hv_nmos w=188.4u l=4u ng=628  $ 628 fingers of 0.3u/4u against a chain of ten
 
 * PMOS unit
 XN6 VBP VBN VSS VSS sg13_lv_nmos w=1u l=4u         $ 25 nA

@@ -14,8 +14,8 @@ XSI4 VIN FLP gp VSS sg13_hv_nmos w=0.3u l=0.45u   $ crossed pair, as XSI1
 * short channels: the long-channel threshold leaves no headroom window at ff_hot
 XMN1 dn1 gp VSS VSS sg13_lv_nmos w=0.3u l=0.13u   $ 50 nA near weak inversion, VGS about 0.36 V at tt
 XMN2 dn2 gn VSS VSS sg13_lv_nmos w=0.3u l=0.13u   $ matched to XMN1
-XMP1 dp1 gp tail VDD sg13_lv_pmos w=0.3u l=0.13u  $ 50 nA, VSG about 0.36 V at tt, adds its gm to XMN1
-XMP2 dp2 gn tail VDD sg13_lv_pmos w=0.3u l=0.13u  $ matched to XMP1
+XMP1 dp1 gp tail VDD sg13_lv_pmos w=0.15u l=0.13u $ minimum width, its gate edge leaks into the virtual ground in proportion to W
+XMP2 dp2 gn tail VDD sg13_lv_pmos w=0.15u l=0.13u $ matched to XMP1
 
 * cascodes
 * long channels: their low threshold leaves VDS for the inputs below and above

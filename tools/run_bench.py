@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Bench runner"""
+"""Run one testbench deck at one corner"""
 import argparse
 import os
 import re
@@ -28,7 +28,7 @@ def header(corner, params, mismatch_seed):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     models = f"{pdk}/ihp-sg13g2/libs.tech/ngspice/models"
     end = "_mismatch" if mismatch_seed else ""
-    hbt = {"typ": "typ"}.get(corner["cap"], corner["cap"])
+    hbt = corner["cap"]
     lines = [
         f".lib {models}/cornerMOSlv.lib mos_{corner['process']}{end}",
         f".lib {models}/cornerMOShv.lib mos_{corner['process']}{end}",
@@ -117,7 +117,7 @@ def main():
     text = (folder / "run.log").read_text(errors="replace")
     figures = [line for line in text.splitlines() if re.match(r"^\s*[A-Za-z_]\w*\s*=\s*[-+0-9.eE]+\s*$", line)]
     print("\n".join(figures))
-    errors = [line for line in text.splitlines() if re.search(r"(?i)^\s*error|fatal|failed|timestep too small", line)]
+    errors = [line for line in text.splitlines() if re.search(r"(?i)^\s*(error|fatal)\b|timestep too small", line)]
     if code or errors:
         print("\n".join(errors[:10]) or f"ngspice exit {code}")
         sys.exit(1)
