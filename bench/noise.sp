@@ -48,7 +48,7 @@ CLN outn 0 4.5p
 * Start the operating point search near the intended levels, because the
 * common-mode loops also admit a state with the first stage cut off.
 .nodeset v(xamp.vgp)=0.37 v(xamp.vgn)=0.37 v(xamp.o1p)=0.34 v(xamp.o1n)=0.34
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2}
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xamp.vcmo)={vdd/2}
 .nodeset v(t1)=0.86 v(t2)=0.92
 .nodeset v(xamp.xarray.xs0.tail)=0.8 v(xamp.xarray.xs0.dn1)=0.14 v(xamp.xarray.xs0.dn2)=0.14
 .nodeset v(xamp.xarray.xs1.tail)=0.8 v(xamp.xarray.xs1.dn1)=0.14 v(xamp.xarray.xs1.dn2)=0.14

@@ -37,11 +37,11 @@ XPI2 CK CALP DI1 PI2N VDD VSS chopper_clock_nor3
 XPI2B PI2N PI2B VDD VSS chopper_clock_inv
 XPI2T PI2B PI2 VDD VSS chopper_clock_inv
 
-* Take each phase back into the other gate only after a starved delay of its
-* falling edge, so that one phase can close only after the other has opened.
-XDI1 PI1B DI1S VBN VDD VSS chopper_clock_fast_fall
+* Take each phase back into the other gate only after a delay, so that one
+* phase can close only after the other has opened.
+XDI1 PI1B DI1S VDD VSS chopper_clock_delay
 XDI1T DI1S DI1 VDD VSS chopper_clock_inv
-XDI2 PI2B DI2S VBN VDD VSS chopper_clock_fast_fall
+XDI2 PI2B DI2S VDD VSS chopper_clock_delay
 XDI2T DI2S DI2 VDD VSS chopper_clock_inv
 
 * output phases, held in phase 1 while CALP
@@ -53,9 +53,9 @@ XPO1T PO1B PO1 VDD VSS chopper_clock_inv
 XPO2 CKP DO1 PO2N VDD VSS chopper_clock_nor2
 XPO2B PO2N PO2B VDD VSS chopper_clock_inv
 XPO2T PO2B PO2 VDD VSS chopper_clock_inv
-XDO1 PO1B DO1S VBN VDD VSS chopper_clock_fast_fall
+XDO1 PO1B DO1S VDD VSS chopper_clock_delay
 XDO1T DO1S DO1 VDD VSS chopper_clock_inv
-XDO2 PO2B DO2S VBN VDD VSS chopper_clock_fast_fall
+XDO2 PO2B DO2S VDD VSS chopper_clock_delay
 XDO2T DO2S DO2 VDD VSS chopper_clock_inv
 .ends chopper_clock
 
@@ -132,19 +132,18 @@ XSCH RAMP YB VDD VSS chopper_clock_schmitt
 CWR RAMP VSS 1f
 .ends chopper_clock_slow_fall
 
-* short delay of a falling edge for the phase non-overlap
-.subckt chopper_clock_fast_fall AB YB VBN VDD VSS
-XST AB RAMP VBN VDD VSS chopper_clock_starve_fast
-XSCH RAMP YB VDD VSS chopper_clock_schmitt
+* Delay both edges by four long-channel inverters for the phase non-overlap.
+* A current-starved delay with a Schmitt trigger was used first, and ngspice
+* stopped with a timestep too small at its clock edges.
+.subckt chopper_clock_delay A Y VDD VSS
+XI1 A D1 VDD VSS chopper_clock_inv_slow
+XI2 D1 D2 VDD VSS chopper_clock_inv_slow
+XI3 D2 D3 VDD VSS chopper_clock_inv_slow
+XI4 D3 Y VDD VSS chopper_clock_inv_slow
+.ends chopper_clock_delay
 
-* estimated wire loads
-CWR RAMP VSS 1f
-.ends chopper_clock_fast_fall
-
-* starved inverter at four times the bias current
-.subckt chopper_clock_starve_fast A RAMP VBN VDD VSS
-XP RAMP A VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ fast recharge
-XN RAMP A TAIL VSS sg13_lv_nmos w=0.3u l=0.13u $ switch only
-XS1 TAIL VBN VSS VSS sg13_lv_nmos w=1u l=4u $ 25 nA each
-XS2 TAIL VBN VSS VSS sg13_lv_nmos w=1u l=4u $ 25 nA each
-.ends chopper_clock_starve_fast
+* long-channel inverter
+.subckt chopper_clock_inv_slow A Y VDD VSS
+XN Y A VSS VSS sg13_lv_nmos w=0.3u l=1u $ long, a few ns into the next gate
+XP Y A VDD VDD sg13_lv_pmos w=0.6u l=1u $ twice the NMOS for mobility
+.ends chopper_clock_inv_slow

@@ -7,11 +7,13 @@ chopper clock phases and calibration release
 .param calstart={first+period+lag}
 .param calwidth={14*period}
 
-* supply and bias diode
+* supply and bias diodes
 VDD vdd_src 0 {vdd}
 RDD vdd_src vdd 10
 IBN 0 vbn 25n
 XBN vbn vbn 0 0 sg13_lv_nmos w=1u l=4u
+IBP vbp 0 25n
+XBP vbp vbp vdd vdd sg13_lv_pmos w=1u l=4u
 
 * clock and calibration pulse through 1 kOhm with 10 ns edges
 VCLK clk_src 0 pulse(0 {vdd} {first} 10n 10n {period/2-10n} {period})
@@ -21,7 +23,7 @@ RCAL cal_src cal 1k
 VCALB calb_src 0 pulse({vdd} 0 {calstart} 10n 10n {calwidth-10n} 1)
 RCALB calb_src calb 1k
 
-XCC clk cal calb vbn pi1 pi1b pi2 pi2b po1 po1b po2 po2b crst crstb
+XCC clk cal calb vbn vbp pi1 pi1b pi2 pi2b po1 po1b po2 po2b crst crstb
 + calv calvb calp calpb vdd 0 chopper_clock
 
 * chopper gate loads

@@ -1,0 +1,146 @@
+almslice op: headroom of the slices and stage 2
+.include $ROOT/spice/slice_array.spice
+.include $ROOT/spice/almslice_amp.spice
+.option method=gear reltol=1e-3 gmin=1e-14
+
+.param wide=1
+
+* supply, bias and static control
+VSUP vsup 0 {vdd}
+RSUP vsup vdd 10
+IBIAS ibias 0 100n
+VCLK clk 0 {vdd}
+VCAL cal 0 0
+VCALB calb 0 {vdd}
+VEN0 en0 0 {vdd}
+VEN1 en1 0 {vdd}
+VEN2 en2 0 {wide * vdd}
+VEN3 en3 0 {wide * vdd}
+VEN4 en4 0 {wide * vdd}
+VEN5 en5 0 {wide * vdd}
+VEN6 en6 0 {wide * vdd}
+VEN7 en7 0 {wide * vdd}
+BENB0 enb0 0 V={vdd} - v(en0)
+BENB1 enb1 0 V={vdd} - v(en1)
+BENB2 enb2 0 V={vdd} - v(en2)
+BENB3 enb3 0 V={vdd} - v(en3)
+BENB4 enb4 0 V={vdd} - v(en4)
+BENB5 enb5 0 V={vdd} - v(en5)
+BENB6 enb6 0 V={vdd} - v(en6)
+BENB7 enb7 0 V={vdd} - v(en7)
+VFLP flp 0 0
+VFLPB flpb 0 {vdd}
+
+* inputs at mid-supply through 1 kOhm a side
+VINP sinp 0 {vdd/2}
+VINN sinn 0 {vdd/2}
+RINP sinp inp 1k
+RINN sinn inn 1k
+
+* amplifier with its loops closed
+xamp vdd 0 inp inn outp outn ibias clk cal calb cmp
++ en0 en1 en2 en3 en4 en5 en6 en7 enb0 enb1 enb2 enb3 enb4 enb5 enb6 enb7
++ flp flp flp flp flp flp flp flp flpb flpb flpb flpb flpb flpb flpb flpb
++ outp outn t1 t1 t2 t2 almslice_amp
+CLP outp 0 4.5p
+CLN outn 0 4.5p
+
+* Start the operating point search near the intended levels, because the
+* common-mode loops also admit a state with the first stage cut off.
+.nodeset v(xamp.vgp)=0.37 v(xamp.vgn)=0.37 v(xamp.o1p)=0.34 v(xamp.o1n)=0.34
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2}
+.nodeset v(t1)=0.86 v(t2)=0.92
+.nodeset v(xamp.xarray.xs0.tail)=0.8 v(xamp.xarray.xs0.dn1)=0.14 v(xamp.xarray.xs0.dn2)=0.14
+.nodeset v(xamp.xarray.xs1.tail)=0.8 v(xamp.xarray.xs1.dn1)=0.14 v(xamp.xarray.xs1.dn2)=0.14
+.nodeset v(xamp.xarray.xs2.tail)=0.8 v(xamp.xarray.xs2.dn1)=0.14 v(xamp.xarray.xs2.dn2)=0.14
+.nodeset v(xamp.xarray.xs3.tail)=0.8 v(xamp.xarray.xs3.dn1)=0.14 v(xamp.xarray.xs3.dn2)=0.14
+.nodeset v(xamp.xarray.xs4.tail)=0.8 v(xamp.xarray.xs4.dn1)=0.14 v(xamp.xarray.xs4.dn2)=0.14
+.nodeset v(xamp.xarray.xs5.tail)=0.8 v(xamp.xarray.xs5.dn1)=0.14 v(xamp.xarray.xs5.dn2)=0.14
+.nodeset v(xamp.xarray.xs6.tail)=0.8 v(xamp.xarray.xs6.dn1)=0.14 v(xamp.xarray.xs6.dn2)=0.14
+.nodeset v(xamp.xarray.xs7.tail)=0.8 v(xamp.xarray.xs7.dn1)=0.14 v(xamp.xarray.xs7.dn2)=0.14
+
+.control
+set num_threads=1
+op
+
+* devices of one slice
+set slice_device = ( xmn1 xmn2 xmp1 xmp2 xmc1 xmc2 xmc3 xmc4 xmt )
+set slice_model = ( nmos nmos pmos pmos nmos nmos pmos pmos pmos )
+set slice_group = ( slice_in_n slice_in_n slice_in_p slice_in_p slice_casc_n slice_casc_n slice_casc_p slice_casc_p slice_tail )
+
+* list the enabled slices
+* Compare with gt and lt, because > and < redirect output in a let line.
+set path = ( )
+set model = ( )
+set group = ( )
+foreach k 0 1 2 3 4 5 6 7
+  let on = v(en{$k}) gt (0.5 * v(vsup))
+  if on
+    foreach i 1 2 3 4 5 6 7 8 9
+      set path = ( $path xamp.xarray.xs{$k}.$slice_device[$i] )
+      set model = ( $model $slice_model[$i] )
+      set group = ( $group $slice_group[$i] )
+    end
+  end
+end
+
+* add stage 2
+set path = ( $path xamp.xstage2.xn1 xamp.xstage2.xn2 xamp.xstage2.xp1 xamp.xstage2.xp2 )
+set model = ( $model nmos nmos pmos pmos )
+set group = ( $group stage2_n stage2_n stage2_p stage2_p )
+
+* clear the minima
+let vds_margin_min_mv = 1e9
+foreach g slice_in_n slice_in_p slice_casc_n slice_casc_p slice_tail stage2_n stage2_p
+  let {$g}_mv = 1e9
+end
+
+* Take VDSsat from the model's own vdss. PSP reports vds and vdss as VSD and
+* VSDsat for a PMOS. In weak inversion vdss settles near 4.8 UT, so these
+* margins are stricter than the 3 UT per device of the headroom budget.
+echo "device  vds  vdsat  margin (mV)"
+let index = 0
+foreach p $path
+  let index = index + 1
+  set m = $model[$&index]
+  set g = $group[$&index]
+  let vds_mv = 1000 * @n.{$p}.nsg13_lv_{$m}[vds]
+  let vdsat_mv = 1000 * @n.{$p}.nsg13_lv_{$m}[vdss]
+  let margin_mv = vds_mv - vdsat_mv
+  echo "$p  $&vds_mv  $&vdsat_mv  $&margin_mv"
+
+  * keep the group and overall minima
+  let low = {$g}_mv
+  if margin_mv lt low
+    let {$g}_mv = margin_mv
+  end
+  if margin_mv lt vds_margin_min_mv
+    let vds_margin_min_mv = margin_mv
+  end
+end
+
+* show the budget's rule for comparison
+let ut_mv = 1000 * 1.380649e-23 * @n.xamp.xstage2.xn1.nsg13_lv_nmos[tk] / 1.602176634e-19
+let three_ut_mv = 3 * ut_mv
+echo "3 UT at the run temperature  $&three_ut_mv mV"
+
+* common modes
+let o1_cm_mv = 500 * (v(xamp.o1p) + v(xamp.o1n))
+let vg_cm_mv = 500 * (v(xamp.vgp) + v(xamp.vgn))
+let out_cm_mv = 500 * (v(outp) + v(outn))
+
+* Refuse a group that no device reached, so a broken list cannot pass.
+let empty = 0
+foreach g slice_in_n slice_in_p slice_casc_n slice_casc_p slice_tail stage2_n stage2_p
+  let low = {$g}_mv
+  if low gt 1e8
+    echo "error: no device in group $g"
+    let empty = 1
+  end
+end
+if empty eq 0
+  print vds_margin_min_mv slice_in_n_mv slice_in_p_mv slice_casc_n_mv slice_casc_p_mv slice_tail_mv stage2_n_mv stage2_p_mv
+  print o1_cm_mv vg_cm_mv out_cm_mv
+end
+.endc
+.end
