@@ -54,14 +54,14 @@ CLN outn 0 4.5p
 .nodeset v(xamp.vgp)=0.37 v(xamp.vgn)=0.37 v(xamp.o1p)=0.34 v(xamp.o1n)=0.34
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xamp.vcmo)={vdd/2}
 .nodeset v(t1o)=0.86 v(t1i)=0.86 v(t2o)=0.92 v(t2i)=0.92
-.nodeset v(xamp.xarray.xs0.tail)=0.8 v(xamp.xarray.xs0.dn1)=0.14 v(xamp.xarray.xs0.dn2)=0.14
-.nodeset v(xamp.xarray.xs1.tail)=0.8 v(xamp.xarray.xs1.dn1)=0.14 v(xamp.xarray.xs1.dn2)=0.14
-.nodeset v(xamp.xarray.xs2.tail)=0.8 v(xamp.xarray.xs2.dn1)=0.14 v(xamp.xarray.xs2.dn2)=0.14
-.nodeset v(xamp.xarray.xs3.tail)=0.8 v(xamp.xarray.xs3.dn1)=0.14 v(xamp.xarray.xs3.dn2)=0.14
-.nodeset v(xamp.xarray.xs4.tail)=0.8 v(xamp.xarray.xs4.dn1)=0.14 v(xamp.xarray.xs4.dn2)=0.14
-.nodeset v(xamp.xarray.xs5.tail)=0.8 v(xamp.xarray.xs5.dn1)=0.14 v(xamp.xarray.xs5.dn2)=0.14
-.nodeset v(xamp.xarray.xs6.tail)=0.8 v(xamp.xarray.xs6.dn1)=0.14 v(xamp.xarray.xs6.dn2)=0.14
-.nodeset v(xamp.xarray.xs7.tail)=0.8 v(xamp.xarray.xs7.dn1)=0.14 v(xamp.xarray.xs7.dn2)=0.14
+.nodeset v(xamp.xarray.xs0.tail)={((cal_slices > 0) ? (cal_slices > 0) : 1) > 0.5 ? 0.8 : 0.6} v(xamp.xarray.xs0.dn1)={((cal_slices > 0) ? (cal_slices > 0) : 1) > 0.5 ? 0.14 : 0} v(xamp.xarray.xs0.dn2)={((cal_slices > 0) ? (cal_slices > 0) : 1) > 0.5 ? 0.14 : 0}
+.nodeset v(xamp.xarray.xs1.tail)={((cal_slices > 0) ? (cal_slices > 1) : 1) > 0.5 ? 0.8 : 0.6} v(xamp.xarray.xs1.dn1)={((cal_slices > 0) ? (cal_slices > 1) : 1) > 0.5 ? 0.14 : 0} v(xamp.xarray.xs1.dn2)={((cal_slices > 0) ? (cal_slices > 1) : 1) > 0.5 ? 0.14 : 0}
+.nodeset v(xamp.xarray.xs2.tail)={((cal_slices > 0) ? (cal_slices > 2) : wide) > 0.5 ? 0.8 : 0.6} v(xamp.xarray.xs2.dn1)={((cal_slices > 0) ? (cal_slices > 2) : wide) > 0.5 ? 0.14 : 0} v(xamp.xarray.xs2.dn2)={((cal_slices > 0) ? (cal_slices > 2) : wide) > 0.5 ? 0.14 : 0}
+.nodeset v(xamp.xarray.xs3.tail)={((cal_slices > 0) ? (cal_slices > 3) : wide) > 0.5 ? 0.8 : 0.6} v(xamp.xarray.xs3.dn1)={((cal_slices > 0) ? (cal_slices > 3) : wide) > 0.5 ? 0.14 : 0} v(xamp.xarray.xs3.dn2)={((cal_slices > 0) ? (cal_slices > 3) : wide) > 0.5 ? 0.14 : 0}
+.nodeset v(xamp.xarray.xs4.tail)={((cal_slices > 0) ? (cal_slices > 4) : wide) > 0.5 ? 0.8 : 0.6} v(xamp.xarray.xs4.dn1)={((cal_slices > 0) ? (cal_slices > 4) : wide) > 0.5 ? 0.14 : 0} v(xamp.xarray.xs4.dn2)={((cal_slices > 0) ? (cal_slices > 4) : wide) > 0.5 ? 0.14 : 0}
+.nodeset v(xamp.xarray.xs5.tail)={((cal_slices > 0) ? (cal_slices > 5) : wide) > 0.5 ? 0.8 : 0.6} v(xamp.xarray.xs5.dn1)={((cal_slices > 0) ? (cal_slices > 5) : wide) > 0.5 ? 0.14 : 0} v(xamp.xarray.xs5.dn2)={((cal_slices > 0) ? (cal_slices > 5) : wide) > 0.5 ? 0.14 : 0}
+.nodeset v(xamp.xarray.xs6.tail)={((cal_slices > 0) ? (cal_slices > 6) : wide) > 0.5 ? 0.8 : 0.6} v(xamp.xarray.xs6.dn1)={((cal_slices > 0) ? (cal_slices > 6) : wide) > 0.5 ? 0.14 : 0} v(xamp.xarray.xs6.dn2)={((cal_slices > 0) ? (cal_slices > 6) : wide) > 0.5 ? 0.14 : 0}
+.nodeset v(xamp.xarray.xs7.tail)={((cal_slices > 0) ? (cal_slices > 7) : wide) > 0.5 ? 0.8 : 0.6} v(xamp.xarray.xs7.dn1)={((cal_slices > 0) ? (cal_slices > 7) : wide) > 0.5 ? 0.14 : 0} v(xamp.xarray.xs7.dn2)={((cal_slices > 0) ? (cal_slices > 7) : wide) > 0.5 ? 0.14 : 0}
 
 * differential loop, opened at the feedback chopper input
 EDP fbp injp outp 0 1
