@@ -5,10 +5,11 @@ almslice tran: 2 mV at 100 Hz for 20 ms after power-up calibration
 .include $ROOT/spice/almslice.spice
 .include $ROOT/bench/lib/measure_gain.inc
 .model almslice_cal_cosim d_cosim(simulation="$ROOT/build/cosim/almslice_cal_cosim.so" delay=300p)
-.option method=trap reltol=1e-4
+.option method=trap reltol=1e-4 chgtol=1e-18 abstol=1e-15
 
-* Trapezoidal integration, because gear stops with a timestep too small at
-* the chopper clock edges.
+* Trapezoidal integration with tight charge and current tolerances, because
+* gear and the default tolerances stopped with a timestep too small at the
+* chopper clock edges.
 
 .param wide=1
 .param fclk=10k fsig=100 vsig=2m

@@ -21,9 +21,9 @@ aout [done_d cal_d flp7_d flp6_d flp5_d flp4_d flp3_d flp2_d flp1_d flp0_d
 xdone done_raw DONE done_b VDD VSS ctl_buffer
 
 * Model the controller's input and output cells. Thresholds sit at half the
-* nominal supply, and output edges of 200 ps are those of a small cell into
-* one buffer input.
-.model almslice_logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=200p fall_delay=200p)
-.model almslice_logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p)
+* supply, and output edges of 2 ns are those of a minimum low-power cell
+* into one buffer input.
+.model almslice_logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n)
+.model almslice_logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2n t_fall=2n)
 
 .ends almslice
