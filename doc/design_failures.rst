@@ -24,12 +24,46 @@ from its gate into the virtual ground at ff_hot, and the PMOS inputs leak about
 0.3 pA per micrometre of width by edge tunnelling. The diode pseudoresistor is
 about 4 GOhm at ff_hot but 350 GOhm at tt and 14 TOhm at ss_cold, so sub-pA
 currents move the virtual grounds by hundreds of millivolts. The flip switches
-are now thick-oxide devices, and the pseudoresistor is two long NMOS in series
-whose gate comes from a replica that runs 25 nA at 5000 times their W/L. Its
-forward current is about 5 pA, which sets Rb near 6 GOhm at every corner (6.45
-GOhm at tt) and leaves a 5 mV shift of the virtual grounds at tt. Because 5 pA
-needs seconds to move 20 pF, the chopper clock now holds the vg short (CALV)
-for about 25 us after power-up.
+are now thick-oxide devices, and the pseudoresistor is a chain biased from a
+replica (next section). Because its current limit of a few pA needs seconds to
+move 20 pF, the chopper clock now holds the vg short (CALV) for about 25 us
+after power-up.
+
+Pseudoresistor replica off by 60 times at ff_hot
+------------------------------------------------
+
+The first replica-biased chain (two thin-oxide NMOS of 0.15 um by 4 um, gate
+from a wide replica at 25 nA) gave 6.45 GOhm at tt but 0.10 GOhm at ff_hot, so
+the gain at 10 Hz fell to 38.6 dB (wide) and 35.9 dB (narrow). Two causes were
+found. The narrow chain devices have a lower threshold than the wide replica,
+and at ff_hot the replica ran at a gate voltage of 0.7 mV, so it was far from
+saturation and its forward current was about 12 times its drain current. A
+thin-oxide device of 0.15 um by 4 um also conducts about 0.5 nA at zero gate
+voltage at ff_hot, which no replica can correct. The chain is now ten
+thick-oxide NMOS of 0.3 um by 4 um, and the replica is 628 fingers of the same
+size. Rb is 5.7 GOhm at tt, 7.0 GOhm at ss_cold and 5.9 GOhm at ff_hot
+(rb_ohm of the ac testbench).
+
+Second operating point of the virtual grounds
+---------------------------------------------
+
+With the chain limited to a few pA, a second operating point exists with the
+virtual grounds about 170 mV high. The NMOS inputs then take all the current,
+o1 falls to a few millivolts, the PMOS tails open fully and the PMOS input gates
+leak more than the chain can carry. Plain operating points landed in it at tt
+and ff_hot. Halving the PMOS input width halved their gate leakage and the
+shift of the intended state at ff_hot (from 24 mV to 8 mV). The ac, noise and
+op testbenches now give start values for the operating point, and the power-up
+short selects the intended state in a transient. The state itself is still
+there and is on the pending list.
+
+Operating point at ss_cold
+--------------------------
+
+Every operating point at ss_cold failed to converge with reltol of 1e-4. With
+reltol of 1e-3 and gmin of 1e-14 it converges at all three corners. The
+operating points of the calibration configuration (cal_slices of 1 and 4) still
+fail at ss_cold, and at tt they come out with the outputs and VCMO near 0 V.
 
 Comparator readout current when parked
 --------------------------------------
@@ -54,11 +88,18 @@ Transient stops at clock edges
 ------------------------------
 
 Every transient with the supply fed through 10 Ohm stops with a timestep too
-small within the first clock edges, also for the chopper clock alone. With a
-1 mOhm feed the amplifier ran 300 us, and the 3 ms calibration run still
-stopped at 2.8 ms (tt, 5 CPU-minutes). A 2 pF or 10 pF decoupling capacitor,
-looser tolerances, trapezoidal integration and an initial condition on VDD did
-not cure it. This is open. The transient benches use the 1 mOhm feed and say so.
+small within the first clock edges, also for the chopper clock alone. A 2 pF
+or 10 pF decoupling capacitor, looser tolerances and an initial condition on
+VDD did not cure it. With a 1 mOhm feed and gear integration the 3 ms
+calibration run stopped at 2.8 ms. With trapezoidal integration one 3 ms run
+at tt went through, calibrated in 14 cycles and drew 1.57 uW, but the 20 ms
+run of the present circuit stops at 2.0 ms, at the first clock edges after
+DONE. The chopper clock alone stopped the same way with the 10 Ohm feed.
+Bisection showed that its current-starved non-overlap delays with Schmitt
+triggers were the part that stopped it, and they were replaced with chains of
+four long-channel inverters, after which the clock alone runs with 10 Ohm. The
+whole amplifier still stopped at clock edges. This is open. The transient
+testbenches use the 1 mOhm feed and say so.
 
 Long-channel inputs leave no headroom
 -------------------------------------
@@ -72,7 +113,19 @@ of about 0.18 V to 0.28 V at ff_hot.
 Flicker noise of the short-channel inputs
 -----------------------------------------
 
-The unchopped input-referred noise at 10 kHz is 363 nV/rtHz at tt (noise
-bench, schematic), against a limit of 80 nV/rtHz. The cause has not been
-analysed yet. The 0.04 um2 input devices are the first suspect, because their
-flicker corner lies far above 10 kHz.
+The unchopped input-referred noise at 10 kHz is 550 nV/rtHz at tt (noise
+bench, schematic, after the PMOS inputs were halved; 363 nV/rtHz before),
+against a limit of 80 nV/rtHz. The cause has not been analysed in full. The
+small input devices are one suspect, because their flicker corner lies far
+above 10 kHz. The thick-oxide flip switches are the other, since they sit in
+series with each input gate and their resistance, about 81 kOhm at tt and
+126 MOhm at ss_cold by estimate, adds its thermal noise at the gate.
+
+Headroom at ff_hot
+------------------
+
+The op testbench gives -41 mV of VDS - VDSsat for the slice NMOS inputs at
+ff_hot and -40 mV at ff, 70 C and 1.1 V. o1 sits at 222 mV, and the NMOS input
+and cascode need two PSP saturation voltages of 143 mV each. By the plan's rule
+of 3 UT per device the margin is +13 mV. The cascode bias and the o1 level have
+not been changed yet.

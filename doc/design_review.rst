@@ -33,17 +33,20 @@ first cut. A row whose test is not built yet is on the pending list
      - A stack with both tails leaves no headroom at ss_cold and 1.1 V.
      - Slice without the NMOS tail, NMOS inputs on VSS biased from VCMI,
        CMFB1 on the PMOS tails, stage 2 as an NMOS common-source pair.
-     - operating-point bench at ss_cold, ff_hot and ff at 1.1 V and 70 C;
-       ac at ff_hot
-     - built, operating-point bench not built
+     - op testbench (rows headroom and headroom_ff_1v1 of the project's
+       configuration); ac at ff_hot
+     - built; the op testbench gives -41 mV at ff_hot and -40 mV at ff,
+       1.1 V, 70 C for the slice NMOS inputs (pending)
    * - DR3
      - major
      - A low Rb puts a high-pass into the feedback factor and lowers the
        gain at 10 Hz.
-     - Replica-biased NMOS pseudoresistor, about 6 GOhm at every corner
-       (6.45 GOhm at tt), with Cfb sized with its perimeter term.
+     - Chain of ten thick-oxide NMOS whose gates come from a replica of the
+       same fingers, 5.7 GOhm at tt, 7.0 at ss_cold and 5.9 at ff_hot, with
+       Cfb sized with its perimeter term.
      - ac prints rb_ohm beside gain_db
-     - built, see the ac rows
+     - met in the ac runs of the schematic; narrow mode at ff_hot reads
+       39.54 dB
    * - DR4
      - major
      - With the Miller caps parked the CMFB loops lose their margin, and
@@ -52,7 +55,8 @@ first cut. A row whose test is not built yet is on the pending list
        is read from OUTP against OUTN. No switched compensation for CMFB2
        yet.
      - ac with cal_slices = 1 and 4
-     - CMFB1 built, CMFB2 open
+     - CMFB1 compensation built; the calibration-configuration runs give no
+       figure yet (pending)
    * - DR5
      - major
      - Reconnecting Cfb before Cm lets the loop run uncompensated and
