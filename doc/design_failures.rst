@@ -98,8 +98,12 @@ DONE. The chopper clock alone stopped the same way with the 10 Ohm feed.
 Bisection showed that its current-starved non-overlap delays with Schmitt
 triggers were the part that stopped it, and they were replaced with chains of
 four long-channel inverters, after which the clock alone runs with 10 Ohm. The
-whole amplifier still stopped at clock edges. This is open. The transient
-testbenches use the 1 mOhm feed and say so.
+whole amplifier still stopped at clock edges. Trapezoidal integration with
+chgtol of 1e-18 and abstol of 1e-15 and controller output edges of 2 ns carried
+a 4 ms run at tt through calibration (14 cycles, 1.55 uW), at about 2.9
+CPU-minutes per simulated millisecond. The 20 ms run of the sign-off still
+stops at 8.0 ms. This is open. The transient testbenches use the 1 mOhm feed
+and say so.
 
 Long-channel inputs leave no headroom
 -------------------------------------
