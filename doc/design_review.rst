@@ -24,8 +24,9 @@ first cut. A row whose test is not built yet is on the pending list
        first-stage offset that bleeds away only through Rb.
      - In CAL the Cin input plates are tied to INN, the Cfb output plates
        are held at VCMO and vgp, vgn are shorted to VCMI. CAL falls first
-       (outputs equalized, Miller caps back), CALV about 5 us later (vg short
-       opens), CALP about 5 us after that (plates reconnect, choppers run).
+       (outputs equalized, Miller caps back), then CALV after a delay
+       designed for about 5 us (vg short opens), then CALP after a second
+       one (plates reconnect, choppers run). The delays were not measured.
      - mc_cal with and without a 2 mV input during calibration
      - built, mc_cal not built
    * - DR2
