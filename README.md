@@ -127,6 +127,7 @@ CPU times of single testbench runs at tt, from `tools/run_bench.py` and
 | op | about 4 s | |
 | tran | about 2.9 min per simulated ms | the 20 ms run stops at 8.0 ms after about 25 CPU-minutes |
 
-The whole sign-off run of CI on a fresh clone took 25.6 minutes of wall time
-and 45 CPU-minutes on 8 cores. The transient alone sets the wall time. A 20 ms
+The whole sign-off run of CI on a fresh clone of commit 042e441 took 24.1
+minutes of wall time and 41 CPU-minutes on 8 cores. The transient alone sets
+the wall time. A 20 ms
 transient that ran to its end would take about an hour.
