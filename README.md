@@ -129,5 +129,5 @@ CPU times of single testbench runs at tt, from `tools/run_bench.py` and
 
 The whole sign-off run of CI on a fresh clone of commit 042e441 took 24.1
 minutes of wall time and 41 CPU-minutes on 8 cores. The transient alone sets
-the wall time. A 20 ms
-transient that ran to its end would take about an hour.
+the wall time. A 20 ms transient that ran to its end would take about an
+hour.
