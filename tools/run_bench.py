@@ -25,7 +25,7 @@ MODES = {"wide": 1, "narrow": 0}
 
 def header(corner, params, mismatch_seed):
     """Model and parameter lines for one corner"""
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = os.environ["PDK_ROOT"]
     models = f"{pdk}/ihp-sg13g2/libs.tech/ngspice/models"
     end = "_mismatch" if mismatch_seed else ""
     hbt = corner["cap"]
@@ -48,7 +48,7 @@ def header(corner, params, mismatch_seed):
 
 def spiceinit(folder):
     """Start-up file that loads the kit's compact models"""
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = os.environ["PDK_ROOT"]
     osdi = f"{pdk}/ihp-sg13g2/libs.tech/ngspice/osdi"
     text = "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
     text += "".join(f"osdi {osdi}/{name}.osdi\n" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"))
@@ -82,6 +82,8 @@ def main():
     args = parser.parse_args()
 
     # check the choices
+    if not os.environ.get("PDK_ROOT"):
+        sys.exit("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
     if args.corner not in CORNERS:
         sys.exit(f"unknown corner {args.corner!r}; valid corners: {', '.join(CORNERS)}")
     if args.mode is not None and args.mode not in MODES:
