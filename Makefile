@@ -24,7 +24,7 @@ positive = $(and $(filter 1,$(words $(1))),$(filter 1% 2% 3% 4% 5% 6% 7% 8% 9%,$
 
 # Check the choices while the Makefile is read, so that a bad one stops
 # the run before cosim is built, even under -j.
-ifneq ($(filter tran mc-cal psrr,$(MAKECMDGOALS)),)
+ifneq ($(filter tran startup mc-cal psrr,$(MAKECMDGOALS)),)
 ifeq ($(call one_of,$(MODE),$(MODES)),)
 $(error unknown MODE '$(MODE)'; valid modes: $(MODES))
 endif
@@ -38,7 +38,7 @@ $(error SEED must be a positive integer, not '$(SEED)')
 endif
 endif
 
-.PHONY: tran mc-cal psrr layout pex model-check cal-stats test clean
+.PHONY: tran startup mc-cal psrr layout pex model-check cal-stats test clean
 
 # run_bench: target, deck, run folder, extra run_bench.py options
 define run_bench
@@ -49,7 +49,10 @@ endef
 
 # benches
 tran: bench/tran.sp cosim
-	$(call run_bench,tran,tran,$(RUN_DIR)/tran_$(CORNER)_$(MODE))
+	$(call run_bench,tran,tran,$(RUN_DIR)/tran_$(CORNER)_$(MODE),--post bench/lib/tran_post.py)
+
+startup: bench/startup.sp cosim
+	$(call run_bench,startup,startup,$(RUN_DIR)/startup_$(CORNER)_$(MODE),--post bench/lib/startup_post.py)
 
 mc-cal: bench/mc_cal.sp cosim
 	$(call run_bench,mc-cal,mc_cal,$(RUN_DIR)/mc-cal_$(CORNER)_$(MODE)_s$(SEED),--seed $(SEED))
@@ -69,6 +72,7 @@ layout pex model-check cal-stats:
 .PHONY: measure-tests
 measure-tests:
 	$(PYTHON) tests/run_measure_tests.py
+	$(PYTHON) tests/run_waveform_tests.py
 
 # signoff on every configuration
 test: measure-tests cosim

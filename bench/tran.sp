@@ -5,21 +5,16 @@ almslice tran: 2 mV at 100 Hz for 20 ms after power-up calibration
 .include $ROOT/spice/almslice.spice
 .include $ROOT/bench/lib/measure_gain.inc
 .model almslice_cal_cosim d_cosim(simulation="$ROOT/build/cosim/almslice_cal_cosim.so" delay=300p)
-.option method=trap reltol=1e-4 chgtol=1e-18 abstol=1e-15
-
-* Trapezoidal integration with tight charge and current tolerances, because
-* gear and the default tolerances stopped with a timestep too small at the
-* chopper clock edges.
+.option method=trap reltol=1e-4
 
 .param wide=1
 .param fclk=10k fsig=100 vsig=2m
 .param trst=120u tw0=10m tw1=20m tstop=20m
 
-* supply and bias
-* The supply is fed through 1 mOhm, not 10 Ohm, because ngspice stops with
-* a timestep too small at the first clock edges when the supply node has 10 Ohm.
+* supply with the node's decoupling, and bias
 VSUP vsup 0 {vdd}
-RSUP vsup vdd 1m
+RSUP vsup vdd 10
+CDEC vdd 0 100p
 IBIAS ibias 0 100n
 
 * logic inputs through 1 kOhm with 10 ns edges
@@ -46,11 +41,17 @@ CLN outn 0 4.5p
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(inp) v(inn) v(done) v(xdut.cal) i(vsup) v(gos) v(goc) v(gis) v(gic)
+
+* Restore the transient tolerance, because a d_cosim instance lowers trtol to 1.
+set xtrtol=7
+save v(outp) v(outn) v(inp) v(inn) v(done) v(xdut.cal) v(xdut.xcore.xamp.vcmo) i(vsup)
+save v(gos) v(goc) v(gis) v(gic) v(xdut.xcore.xamp.o1p) v(xdut.xcore.xamp.o1n)
+save v(xdut.xcore.xamp.vgp) v(xdut.xcore.xamp.vgn)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata outputs.txt v(outp) v(outn) v(done)
+wrdata outputs.txt v(outp) v(outn) v(xdut.xcore.xamp.vcmo) v(xdut.cal) v(done)
+wrdata internal.txt v(xdut.xcore.xamp.o1p) v(xdut.xcore.xamp.o1n) v(xdut.xcore.xamp.vgp) v(xdut.xcore.xamp.vgn)
 
 * Quit here, because batch mode would run the .tran line a second time.
 quit

@@ -1,65 +1,31 @@
 #!/usr/bin/env python3
 """Output waveform plot"""
 import argparse
-import re
 import sys
 from pathlib import Path
 
-COLUMNS = ("time", "outp", "outn", "done")
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench" / "lib"))
+from waveforms import read_columns  # noqa: E402
+
+COLUMNS = ("time", "outp", "outn", "vcmo", "done")
 
 
-def column_name(vector):
-    """Node name of an ngspice vector such as v(outp)"""
-    match = re.fullmatch(r"v\((.+)\)", vector, re.I)
-    return (match[1] if match else vector).lower()
-
-
-def read_outputs(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames"""
-    if not path.is_file():
-        raise ValueError(f"{path}: no such file")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines:
-        raise ValueError(f"{path}: empty file")
-
-    # map the header to column positions
-    header = [column_name(vector) for vector in lines[0].split()]
-    missing = [name for name in COLUMNS if name not in header]
-    if missing:
-        raise ValueError(f"{path}: header '{lines[0].strip()}' has no column {', '.join(missing)}")
-    if len(lines) < 2:
-        raise ValueError(f"{path}: header but no data")
-
-    # read the rows
-    columns = {name: [] for name in COLUMNS}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise ValueError(f"{path}:{number}: {len(fields)} fields where the header has {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise ValueError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-        for name in COLUMNS:
-            columns[name].append(values[header.index(name)])
-    return columns
-
-
-def plot(columns, png, title):
-    """Write the outputs above and DONE below"""
+def plot(columns, png, title, note):
+    """Write the outputs and their common mode above and DONE below"""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     time = [t * 1e3 for t in columns["time"]]
-    difference = [p - n for p, n in zip(columns["outp"], columns["outn"])]
+    common = [0.5 * (p + n) for p, n in zip(columns["outp"], columns["outn"])]
     figure, (top, bottom) = pyplot.subplots(
-        2, 1, sharex=True, figsize=(8, 5), dpi=100, gridspec_kw={"height_ratios": [3, 1]})
+        2, 1, sharex=True, figsize=(8, 5), dpi=80, gridspec_kw={"height_ratios": [3, 1]})
 
-    # outputs and their difference
-    top.plot(time, columns["outp"], linewidth=0.8, label="OUTP")
-    top.plot(time, columns["outn"], linewidth=0.8, label="OUTN")
-    top.plot(time, difference, linewidth=0.8, label="OUTP - OUTN")
+    # outputs and their common mode
+    top.plot(time, columns["outp"], linewidth=0.6, label="OUTP")
+    top.plot(time, columns["outn"], linewidth=0.6, label="OUTN")
+    top.plot(time, common, linewidth=0.6, label="(OUTP + OUTN) / 2")
+    top.plot(time, columns["vcmo"], linewidth=0.6, linestyle="--", color="grey", label="VCMO")
     top.set_ylabel("V")
     top.grid(True, linewidth=0.3)
     top.legend(loc="best", fontsize="small")
@@ -72,7 +38,9 @@ def plot(columns, png, title):
     bottom.set_xlabel("time (ms)")
     bottom.grid(True, linewidth=0.3)
 
-    figure.tight_layout()
+    if note:
+        figure.text(0.01, 0.005, note, fontsize="x-small", color="grey")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     png.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(png)
     pyplot.close(figure)
@@ -83,15 +51,16 @@ def main():
     parser.add_argument("input", type=Path)
     parser.add_argument("png", type=Path)
     parser.add_argument("--title", default="")
+    parser.add_argument("--note", default="", help="caption, for example the run that made the data")
     args = parser.parse_args()
 
     # read, then plot
     print(f"reading {args.input}", flush=True)
     try:
-        columns = read_outputs(args.input)
+        columns = read_columns(args.input, COLUMNS)
     except ValueError as error:
         sys.exit(f"plot_outputs: {error}")
-    plot(columns, args.png, args.title)
+    plot(columns, args.png, args.title, args.note)
     print(f"wrote {args.png}")
 
 

@@ -79,6 +79,7 @@ def main():
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE")
     parser.add_argument("--seed", type=int, default=0, help="mismatch sample (0: none)")
     parser.add_argument("--out", default=None)
+    parser.add_argument("--post", default=None, help="script that reads the run folder and prints more figures")
     args = parser.parse_args()
 
     # check the choices
@@ -123,6 +124,12 @@ def main():
     if code or errors:
         print("\n".join(errors[:10]) or f"ngspice exit {code}")
         sys.exit(1)
+
+    # run the post script as signoff would
+    if args.post:
+        env = dict(os.environ, SIGNOFF_DIR=str(folder.resolve()), SIGNOFF_VDD=str(CORNERS[args.corner]["vdd"]))
+        if subprocess.call([sys.executable, str(ROOT / args.post)], cwd=ROOT, env=env):
+            sys.exit(1)
 
 
 if __name__ == "__main__":
