@@ -2,148 +2,159 @@
 .subckt chopper_clock CLK CAL CALB VBN VBP PI1 PI1B PI2 PI2B PO1 PO1B PO2 PO2B CRST CRSTB
 + CALV CALVB CALP CALPB VDD VSS
 
-* buffer the clock
-XCKB CLK CKB VDD VSS chopper_clock_inv
-XCK CKB CK VDD VSS chopper_clock_inv
+* Every gate is thick oxide, because a thin-oxide gate held at the supply
+* leaks several nA per square micrometre at 70 C. Only the bias mirrors,
+* whose gates sit near a threshold, are thin oxide to match the bias diodes.
 
-* hold CALV for a starved delay after CAL falls
-XDV CALB CALVS VBN VDD VSS chopper_clock_slow_fall
-XCALV CALVS PORB CALV VDD VSS chopper_clock_nand2
-XCALVB CALV CALVB VDD VSS chopper_clock_inv
+* request phase 1 while the clock is high or the choppers are held
+XRN1 request_b CLK VSS VSS sg13_hv_nmos w=0.3u l=1u $ long, a few ns into two switch gates
+XRN2 request_b CALP VSS VSS sg13_hv_nmos w=0.3u l=1u $ long, a few ns into two switch gates
+XRP1 request_mid CLK VDD VDD sg13_hv_pmos w=0.6u l=0.45u $ stack of two, twice the single PMOS
+XRP2 request_b CALP request_mid VDD sg13_hv_pmos w=0.6u l=0.45u $ stack of two, twice the single PMOS
 
-* Hold CALV at power-up until a ramp of the bias unit current crosses the
-* Schmitt trigger. The charge that the supply ramp couples onto the virtual
-* grounds would otherwise take seconds to leave through the pseudoresistors.
-XPU PU VBP VDD VDD sg13_lv_pmos w=1u l=4u $ bias unit, 25 nA
-XCPU PU VSS cap_cmim w=25.8u l=25.8u $ 1 pF for about 25 us
-XPUS PU POR VDD VSS chopper_clock_schmitt
-XPUB POR PORB VDD VSS chopper_clock_inv
+* slew the request at one bias unit each way
+XSP1 ramp_top VBP VDD VDD sg13_lv_pmos w=1u l=4u $ copy of the PMOS bias unit, 25 nA
+XSP2 ramp request_b ramp_top VDD sg13_hv_pmos w=0.3u l=0.45u $ switch only
+XSN2 ramp request_b ramp_bottom VSS sg13_hv_nmos w=0.3u l=0.45u $ switch only
+XSN1 ramp_bottom VBN VSS VSS sg13_lv_nmos w=1u l=4u $ copy of the NMOS bias unit, 25 nA
+XCR ramp VSS cap_cmim w=3u l=3u $ 14 fF, with the detector gates about 0.6 V/us
 
-* hold CALP for a second delay after CALV falls
-XDP CALVS CALPS VBN VDD VSS chopper_clock_slow_fall
-XCALP CALPS CALP VDD VSS chopper_clock_inv
-XCALPB CALP CALPB VDD VSS chopper_clock_inv
+* Detect the ramp at two thresholds. Phase 2 ends where the ramp rises past
+* the low one, and phase 1 starts where it reaches the high one, so the time
+* between them is the non-overlap.
+XLN phase2 ramp VSS VSS sg13_hv_nmos w=2u l=0.45u $ strong, trips near 0.45 V
+XLP phase2 ramp VDD VDD sg13_hv_pmos w=0.3u l=4u $ weak, sets the low threshold
+XHN phase1_b ramp VSS VSS sg13_hv_nmos w=0.3u l=8u $ weak, sets the high threshold
+XHP phase1_b ramp VDD VDD sg13_hv_pmos w=2u l=0.45u $ strong, trips near 0.7 V
 
-* equalize while CAL and CLK, or while CALV outlasts CAL
-XRST CAL CK CALV CALB RSTN VDD VSS chopper_clock_aoi22
-XCRST RSTN CRST VDD VSS chopper_clock_inv
-XCRSTB CRST CRSTB VDD VSS chopper_clock_inv
+* sharpen both polarities of the detected phases
+XP2N phase2_b phase2 VSS VSS sg13_hv_nmos w=0.3u l=2u $ small, about 10 ns into the drivers
+XP2P phase2_b phase2 VDD VDD sg13_hv_pmos w=0.3u l=0.45u $ matches the NMOS
+XP2CN phase2_c phase2_b VSS VSS sg13_hv_nmos w=0.3u l=2u $ small, about 10 ns into the drivers
+XP2CP phase2_c phase2_b VDD VDD sg13_hv_pmos w=0.3u l=0.45u $ matches the NMOS
+XP1N phase1 phase1_b VSS VSS sg13_hv_nmos w=0.3u l=2u $ small, about 10 ns into the drivers
+XP1P phase1 phase1_b VDD VDD sg13_hv_pmos w=0.3u l=0.45u $ matches the NMOS
+XP1CN phase1_c phase1 VSS VSS sg13_hv_nmos w=0.3u l=2u $ small, about 10 ns into the drivers
+XP1CP phase1_c phase1 VDD VDD sg13_hv_pmos w=0.3u l=0.45u $ matches the NMOS
 
-* input and feedback phases, both open while CALP
-XPI1 CKB CALP DI2 PI1N VDD VSS chopper_clock_nor3
-XPI1B PI1N PI1B VDD VSS chopper_clock_inv
-XPI1T PI1B PI1 VDD VSS chopper_clock_inv
-XPI2 CK CALP DI1 PI2N VDD VSS chopper_clock_nor3
-XPI2B PI2N PI2B VDD VSS chopper_clock_inv
-XPI2T PI2B PI2 VDD VSS chopper_clock_inv
+* open the input and feedback phase 1 while CALP
+XI1N1 input1 phase1_c VSS VSS sg13_hv_nmos w=0.3u l=2u $ small, about 10 ns into the drivers
+XI1N2 input1 CALP VSS VSS sg13_hv_nmos w=0.3u l=2u $ small, about 10 ns into the drivers
+XI1P1 input1_mid phase1_c VDD VDD sg13_hv_pmos w=0.6u l=0.45u $ stack of two, twice the single PMOS
+XI1P2 input1 CALP input1_mid VDD sg13_hv_pmos w=0.6u l=0.45u $ stack of two, twice the single PMOS
+XI1BN input1_b input1 VSS VSS sg13_hv_nmos w=0.3u l=2u $ small, about 10 ns into the drivers
+XI1BP input1_b input1 VDD VDD sg13_hv_pmos w=0.3u l=0.45u $ matches the NMOS
 
-* Take each phase back into the other gate only after a delay, so that one
-* phase can close only after the other has opened.
-XDI1 PI1B DI1S VDD VSS chopper_clock_delay
-XDI1T DI1S DI1 VDD VSS chopper_clock_inv
-XDI2 PI2B DI2S VDD VSS chopper_clock_delay
-XDI2T DI2S DI2 VDD VSS chopper_clock_inv
+* drive the input and feedback phases
+XDI2BN PI2B phase2_c VSS VSS sg13_hv_nmos w=0.3u l=8.3u $ long, 20 to 50 ns into four switch gates
+XDI2BP PI2B phase2_c VDD VDD sg13_hv_pmos w=0.6u l=4.5u $ long, 20 to 50 ns into four switch gates
+XDI2N PI2 phase2_b VSS VSS sg13_hv_nmos w=0.3u l=8.3u $ long, 20 to 50 ns into four switch gates
+XDI2P PI2 phase2_b VDD VDD sg13_hv_pmos w=0.6u l=4.3u $ long, 20 to 50 ns into four switch gates
+XDI1N PI1 input1_b VSS VSS sg13_hv_nmos w=0.3u l=8.3u $ long, 20 to 50 ns into four switch gates
+XDI1P PI1 input1_b VDD VDD sg13_hv_pmos w=0.6u l=4.3u $ long, 20 to 50 ns into four switch gates
+XDI1BN PI1B input1 VSS VSS sg13_hv_nmos w=0.3u l=8.3u $ long, 20 to 50 ns into four switch gates
+XDI1BP PI1B input1 VDD VDD sg13_hv_pmos w=0.6u l=4.5u $ long, 20 to 50 ns into four switch gates
 
-* output phases, held in phase 1 while CALP
-XCKPB CK CALP CKPB VDD VSS chopper_clock_nor2
-XCKP CKPB CKP VDD VSS chopper_clock_inv
-XPO1 CKPB DO2 PO1N VDD VSS chopper_clock_nor2
-XPO1B PO1N PO1B VDD VSS chopper_clock_inv
-XPO1T PO1B PO1 VDD VSS chopper_clock_inv
-XPO2 CKP DO1 PO2N VDD VSS chopper_clock_nor2
-XPO2B PO2N PO2B VDD VSS chopper_clock_inv
-XPO2T PO2B PO2 VDD VSS chopper_clock_inv
-XDO1 PO1B DO1S VDD VSS chopper_clock_delay
-XDO1T DO1S DO1 VDD VSS chopper_clock_inv
-XDO2 PO2B DO2S VDD VSS chopper_clock_delay
-XDO2T DO2S DO2 VDD VSS chopper_clock_inv
-.ends chopper_clock
+* drive the output phases, phase 1 held while CALP
+XDO2BN PO2B phase2_c VSS VSS sg13_hv_nmos w=0.3u l=13.8u $ long, 20 to 50 ns into two switch gates
+XDO2BP PO2B phase2_c VDD VDD sg13_hv_pmos w=0.3u l=5.1u $ long, 20 to 50 ns into two switch gates
+XDO2N PO2 phase2_b VSS VSS sg13_hv_nmos w=0.3u l=12u $ long, 20 to 50 ns into two switch gates
+XDO2P PO2 phase2_b VDD VDD sg13_hv_pmos w=0.3u l=4.2u $ long, 20 to 50 ns into two switch gates
+XDO1N PO1 phase1_c VSS VSS sg13_hv_nmos w=0.3u l=12u $ long, 20 to 50 ns into two switch gates
+XDO1P PO1 phase1_c VDD VDD sg13_hv_pmos w=0.3u l=4.2u $ long, 20 to 50 ns into two switch gates
+XDO1BN PO1B phase1 VSS VSS sg13_hv_nmos w=0.3u l=13.8u $ long, 20 to 50 ns into two switch gates
+XDO1BP PO1B phase1 VDD VDD sg13_hv_pmos w=0.3u l=5.1u $ long, 20 to 50 ns into two switch gates
 
-* minimum inverter
-.subckt chopper_clock_inv A Y VDD VSS
-XN Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum, drives 20 fF in well under 1 ns
-XP Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS for mobility
-.ends chopper_clock_inv
+* Hold the vg short at power-up until a bias unit has charged 1 pF past the
+* threshold of an inverter, a few tens of microseconds after the bias starts.
+XPU power_ramp VBP VDD VDD sg13_lv_pmos w=1u l=4u $ copy of the PMOS bias unit, 25 nA
+XCPU power_ramp VSS cap_cmim w=25.8u l=25.8u $ 1 pF for about 25 us
+XPHN power_hold power_ramp VSS VSS sg13_hv_nmos w=0.3u l=4u $ long, little current on the slow ramp
+XPHP power_hold power_ramp VDD VDD sg13_hv_pmos w=0.3u l=1u $ long, little current on the slow ramp
 
-* two-input NOR
-.subckt chopper_clock_nor2 A B Y VDD VSS
-XNA Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum
-XNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum
-XPA MID A VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ stack of two, speed is not critical
-XPB Y B MID VDD sg13_lv_pmos w=0.6u l=0.13u $ stack of two, speed is not critical
-.ends chopper_clock_nor2
+* release the vg short a few microseconds after CAL falls
+XVP1 short_top VBP VDD VDD sg13_lv_pmos w=1u l=4u $ copy of the PMOS bias unit, 25 nA
+XVP2 short_ramp CAL short_top VDD sg13_hv_pmos w=0.3u l=0.45u $ switch only
+XVN1 short_ramp CAL VSS VSS sg13_hv_nmos w=0.3u l=1u $ resets 200 fF within tens of ns
+XVN2 short_ramp power_hold VSS VSS sg13_hv_nmos w=0.3u l=1u $ holds the ramp at power-up
+XCV short_ramp VSS cap_cmim w=11.5u l=11.5u $ 200 fF, 25 nA reach the threshold in about 5 us
 
-* two-input NAND
-.subckt chopper_clock_nand2 A B Y VDD VSS
-XNA Y A MID VSS sg13_lv_nmos w=0.3u l=0.13u $ stack of two, speed is not critical
-XNB MID B VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ stack of two, speed is not critical
-XPA Y A VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS
-XPB Y B VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS
-.ends chopper_clock_nand2
+* sharpen the slow ramp into CALV and CALVB
+XD1N short_sense short_ramp VSS VSS sg13_hv_nmos w=0.3u l=4u $ long, little current on the slow ramp
+XD1P short_sense short_ramp VDD VDD sg13_hv_pmos w=0.3u l=1u $ long, little current on the slow ramp
+XD2N short_sense_b short_sense VSS VSS sg13_hv_nmos w=0.3u l=2u $ small, about 10 ns into the drivers
+XD2P short_sense_b short_sense VDD VDD sg13_hv_pmos w=0.3u l=0.45u $ matches the NMOS
+XD3N short_sense_c short_sense_b VSS VSS sg13_hv_nmos w=0.3u l=2u $ small, about 10 ns into the drivers
+XD3P short_sense_c short_sense_b VDD VDD sg13_hv_pmos w=0.3u l=0.45u $ matches the NMOS
+XDVBN CALVB short_sense_c VSS VSS sg13_hv_nmos w=0.3u l=16u $ long, 20 to 50 ns into the wire
+XDVBP CALVB short_sense_c VDD VDD sg13_hv_pmos w=0.3u l=7u $ long, 20 to 50 ns into the wire
+XDVN CALV short_sense_b VSS VSS sg13_hv_nmos w=0.3u l=11u $ long, 20 to 50 ns into four small gates
+XDVP CALV short_sense_b VDD VDD sg13_hv_pmos w=0.3u l=4.2u $ long, 20 to 50 ns into four small gates
 
-* three-input NOR
-.subckt chopper_clock_nor3 A B C Y VDD VSS
-XNA Y A VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum
-XNB Y B VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum
-XNC Y C VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum
-XPA MID1 A VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ stack of three, speed is not critical
-XPB MID2 B MID1 VDD sg13_lv_pmos w=0.6u l=0.13u $ stack of three, speed is not critical
-XPC Y C MID2 VDD sg13_lv_pmos w=0.6u l=0.13u $ stack of three, speed is not critical
-.ends chopper_clock_nor3
+* release the plates a few microseconds after CALV falls
+XPP1 plate_top VBP VDD VDD sg13_lv_pmos w=1u l=4u $ copy of the PMOS bias unit, 25 nA
+XPP2 plate_ramp CALV plate_top VDD sg13_hv_pmos w=0.3u l=0.45u $ switch only
+XPN1 plate_ramp CALV VSS VSS sg13_hv_nmos w=0.3u l=1u $ resets 200 fF within tens of ns
+XCP plate_ramp VSS cap_cmim w=11.5u l=11.5u $ 200 fF, 25 nA reach the threshold in about 5 us
 
-* and-or-invert, Y = not (A B + C D)
-.subckt chopper_clock_aoi22 A B C D Y VDD VSS
-XNA Y A NAB VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum
-XNB NAB B VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum
-XNC Y C NCD VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum
-XND NCD D VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum
-XPA TOP A VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS
-XPB TOP B VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS
-XPC Y C TOP VDD sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS
-XPD Y D TOP VDD sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS
-.ends chopper_clock_aoi22
+* sharpen the slow ramp into CALP and CALPB
+XE1N plate_sense plate_ramp VSS VSS sg13_hv_nmos w=0.3u l=4u $ long, little current on the slow ramp
+XE1P plate_sense plate_ramp VDD VDD sg13_hv_pmos w=0.3u l=1u $ long, little current on the slow ramp
+XE2N plate_sense_b plate_sense VSS VSS sg13_hv_nmos w=0.3u l=2u $ small, about 10 ns into the drivers
+XE2P plate_sense_b plate_sense VDD VDD sg13_hv_pmos w=0.3u l=0.45u $ matches the NMOS
+XE3N plate_sense_c plate_sense_b VSS VSS sg13_hv_nmos w=0.3u l=2u $ small, about 10 ns into the drivers
+XE3P plate_sense_c plate_sense_b VDD VDD sg13_hv_pmos w=0.3u l=0.45u $ matches the NMOS
+XDPBN CALPB plate_sense_c VSS VSS sg13_hv_nmos w=0.3u l=8.3u $ long, 20 to 50 ns into four switch gates
+XDPBP CALPB plate_sense_c VDD VDD sg13_hv_pmos w=0.6u l=4.65u $ long, 20 to 50 ns into four switch gates
+XDPN CALP plate_sense_b VSS VSS sg13_hv_nmos w=0.3u l=6.8u $ long, 20 to 50 ns into four switch gates
+XDPP CALP plate_sense_b VDD VDD sg13_hv_pmos w=0.6u l=3.45u $ long, 20 to 50 ns into four switch gates
 
-* Schmitt inverter for the slow ramps of the delay cells
-.subckt chopper_clock_schmitt A Y VDD VSS
-XN1 NS A VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum
-XN2 Y A NS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum
-XN3 VDD Y NS VSS sg13_lv_nmos w=0.3u l=0.13u $ sets the upper trip point
-XP1 PS A VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS
-XP2 Y A PS VDD sg13_lv_pmos w=0.6u l=0.13u $ twice the NMOS
-XP3 VSS Y PS VDD sg13_lv_pmos w=0.6u l=0.13u $ sets the lower trip point
-.ends chopper_clock_schmitt
+* Equalize while CAL and CLK are high, or while CALV outlasts CAL. CALV is
+* high whenever CAL is, so the rule reduces to CALV and (CLK or not CAL).
+XCN1 equal_b CALV equal_mid VSS sg13_hv_nmos w=0.3u l=1u $ stack of two, small
+XCN2 equal_mid CLK VSS VSS sg13_hv_nmos w=0.3u l=1u $ stack of two, small
+XCN3 equal_mid CALB VSS VSS sg13_hv_nmos w=0.3u l=1u $ stack of two, small
+XCP1 equal_b CALV VDD VDD sg13_hv_pmos w=0.3u l=0.45u $ matches the NMOS
+XCP2 equal_top CLK VDD VDD sg13_hv_pmos w=0.6u l=0.45u $ stack of two, twice the single PMOS
+XCP3 equal_b CALB equal_top VDD sg13_hv_pmos w=0.6u l=0.45u $ stack of two, twice the single PMOS
+XCEN equal equal_b VSS VSS sg13_hv_nmos w=0.3u l=2u $ small, about 10 ns into the drivers
+XCEP equal equal_b VDD VDD sg13_hv_pmos w=0.3u l=0.45u $ matches the NMOS
 
-* Starved inverter whose output falls at the mirrored VBN current and rises
-* at once. The current source sits at the bottom, so that it draws current only
-* while the ramp runs.
-.subckt chopper_clock_starve A RAMP VBN VDD VSS
-XP RAMP A VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ fast recharge
-XN RAMP A TAIL VSS sg13_lv_nmos w=0.3u l=0.13u $ switch only
-XS TAIL VBN VSS VSS sg13_lv_nmos w=1u l=4u $ copy of the bias diode, 25 nA
-.ends chopper_clock_starve
-
-* long delay of a falling edge (in is the complement, out is true and inverted)
-.subckt chopper_clock_slow_fall AB YB VBN VDD VSS
-XST AB RAMP VBN VDD VSS chopper_clock_starve
-XCAP RAMP VSS cap_cmim w=10u l=10u $ 150 fF for about 5 us at 25 nA
-XSCH RAMP YB VDD VSS chopper_clock_schmitt
+* drive the equalizer gates
+XDCN CRST equal_b VSS VSS sg13_hv_nmos w=0.3u l=15u $ long, 20 to 50 ns into two small gates
+XDCP CRST equal_b VDD VDD sg13_hv_pmos w=0.3u l=5.8u $ long, 20 to 50 ns into two small gates
+XDCBN CRSTB equal VSS VSS sg13_hv_nmos w=0.3u l=15u $ long, 20 to 50 ns into one small gate
+XDCBP CRSTB equal VDD VDD sg13_hv_pmos w=0.3u l=5.8u $ long, 20 to 50 ns into one small gate
 
 * estimated wire loads
-CWR RAMP VSS 1f
-.ends chopper_clock_slow_fall
-
-* Delay both edges by four long-channel inverters for the phase non-overlap.
-* A current-starved delay with a Schmitt trigger was used first, and ngspice
-* stopped with a timestep too small at its clock edges.
-.subckt chopper_clock_delay A Y VDD VSS
-XI1 A D1 VDD VSS chopper_clock_inv_slow
-XI2 D1 D2 VDD VSS chopper_clock_inv_slow
-XI3 D2 D3 VDD VSS chopper_clock_inv_slow
-XI4 D3 Y VDD VSS chopper_clock_inv_slow
-.ends chopper_clock_delay
-
-* long-channel inverter
-.subckt chopper_clock_inv_slow A Y VDD VSS
-XN Y A VSS VSS sg13_lv_nmos w=0.3u l=1u $ long, a few ns into the next gate
-XP Y A VDD VDD sg13_lv_pmos w=0.6u l=1u $ twice the NMOS for mobility
-.ends chopper_clock_inv_slow
+CWRB request_b VSS 1f
+CWRM request_mid VSS 0.5f
+CWRT ramp_top VSS 0.5f
+CWRO ramp_bottom VSS 0.5f
+CWR ramp VSS 1f
+CWP2 phase2 VSS 2f
+CWP2B phase2_b VSS 2f
+CWP1 phase1 VSS 2f
+CWP1B phase1_b VSS 2f
+CWP2C phase2_c VSS 2f
+CWP1C phase1_c VSS 2f
+CWI1 input1 VSS 1f
+CWI1B input1_b VSS 2f
+CWI1M input1_mid VSS 0.5f
+CWPR power_ramp VSS 1f
+CWPH power_hold VSS 1f
+CWST short_top VSS 0.5f
+CWSR short_ramp VSS 1f
+CWSS short_sense VSS 1f
+CWSB short_sense_b VSS 1f
+CWSC short_sense_c VSS 1f
+CWPT plate_top VSS 0.5f
+CWPLR plate_ramp VSS 1f
+CWPS plate_sense VSS 1f
+CWPB plate_sense_b VSS 1f
+CWPC plate_sense_c VSS 1f
+CWEM equal_mid VSS 0.5f
+CWET equal_top VSS 0.5f
+CWEB equal_b VSS 1f
+CWEQ equal VSS 1f
+.ends chopper_clock

@@ -32,6 +32,36 @@ VLL mid ll 0
 XC3 ah ah lh lh off on off on vdd 0 chopper
 XC4 al al ll ll off on off on vdd 0 chopper
 
+* bias diodes and the clock block for the charge injection run
+IBN 0 vbn 25n
+XBN vbn vbn 0 0 sg13_lv_nmos w=1u l=4u
+IBP vbp 0 25n
+XBP vbp vbp vdd vdd sg13_lv_pmos w=1u l=4u
+VCLK clk_src 0 pulse(0 {vdd} 60u 10n 10n {50u-10n} 100u)
+RCLK clk_src clk 1k
+RCAL off cal 1k
+RCALB on calb 1k
+XCLOCK clk cal calb vbn vbp q1 q1b q2 q2b r1 r1b r2 r2b crst crstb
++ calv calvb calp calpb vdd 0 chopper_clock
+
+* input chopper into Cin, feedback chopper into Cfb, output chopper into stage 2
+VCMI cmi 0 {vdd/2}
+RIP cmi ip 1k
+RIN cmi in 1k
+XCHIN ip in cip cin q1 q1b q2 q2b vdd 0 chopper
+CCIP cip 0 20p
+CCIN cin 0 20p
+VFB cmi fb 0
+XCHFB fb fb fbp fbn q1 q1b q2 q2b vdd 0 chopper
+CFBP fbp 0 0.2p
+CFBN fbn 0 0.2p
+VO1 o1 0 0.27
+RO1P o1 o1p 100k
+RO1N o1 o1n 100k
+XCHOUT o1p o1n sp sn r1 r1b r2 r2b vdd 0 chopper
+CSP sp 0 50f
+CSN sn 0 50f
+
 .control
 set num_threads=1
 
@@ -66,5 +96,63 @@ echo "ron_ph2_kohm = $&ron_ph2_kohm"
 echo "ron_lo_kohm = $&ron_lo_kohm"
 echo "ron_hi_kohm = $&ron_hi_kohm"
 echo "ron_max_kohm = $&ron_max_kohm"
+
+* Charge left on the open side of each chopper at the end of the non-overlap,
+* after phase 2 opens at the clock rise and after phase 1 opens at the fall.
+echo "running the clock into the choppers"
+tran 1n 130u 0 20n
+let lo = 0.1*v(vdd)[length(v(vdd))-1]
+set lo = "$&lo"
+* after phase 2 opens at the clock rise
+meas tran t_in when v(q1)=$lo rise=1 td=59u
+meas tran t_out when v(r1)=$lo rise=1 td=59u
+let t_in_end = t_in-5n
+let t_out_end = t_out-5n
+meas tran vip0 find v(cip) at=59u
+meas tran vin0 find v(cin) at=59u
+meas tran vip1 find v(cip) at=$&t_in_end
+meas tran vin1 find v(cin) at=$&t_in_end
+meas tran vfp0 find v(fbp) at=59u
+meas tran vfn0 find v(fbn) at=59u
+meas tran vfp1 find v(fbp) at=$&t_in_end
+meas tran vfn1 find v(fbn) at=$&t_in_end
+meas tran vsp0 find v(sp) at=59u
+meas tran vsn0 find v(sn) at=59u
+meas tran vsp1 find v(sp) at=$&t_out_end
+meas tran vsn1 find v(sn) at=$&t_out_end
+let qin_cm = 20p*((vip1-vip0)+(vin1-vin0))/2*1e15
+let qin_diff = 20p*((vip1-vip0)-(vin1-vin0))*1e15
+let qfb_cm = 0.2p*((vfp1-vfp0)+(vfn1-vfn0))/2*1e15
+let qout_cm = 50f*((vsp1-vsp0)+(vsn1-vsn0))/2*1e15
+echo "q_in_cm_rise_fc = $&qin_cm"
+echo "q_in_diff_rise_fc = $&qin_diff"
+echo "q_fb_cm_rise_fc = $&qfb_cm"
+echo "q_out_cm_rise_fc = $&qout_cm"
+
+* after phase 1 opens at the clock fall
+meas tran t_in when v(q2)=$lo rise=1 td=109u
+meas tran t_out when v(r2)=$lo rise=1 td=109u
+let t_in_end = t_in-5n
+let t_out_end = t_out-5n
+meas tran vip0 find v(cip) at=109u
+meas tran vin0 find v(cin) at=109u
+meas tran vip1 find v(cip) at=$&t_in_end
+meas tran vin1 find v(cin) at=$&t_in_end
+meas tran vfp0 find v(fbp) at=109u
+meas tran vfn0 find v(fbn) at=109u
+meas tran vfp1 find v(fbp) at=$&t_in_end
+meas tran vfn1 find v(fbn) at=$&t_in_end
+meas tran vsp0 find v(sp) at=109u
+meas tran vsn0 find v(sn) at=109u
+meas tran vsp1 find v(sp) at=$&t_out_end
+meas tran vsn1 find v(sn) at=$&t_out_end
+let qin_cm = 20p*((vip1-vip0)+(vin1-vin0))/2*1e15
+let qin_diff = 20p*((vip1-vip0)-(vin1-vin0))*1e15
+let qfb_cm = 0.2p*((vfp1-vfp0)+(vfn1-vfn0))/2*1e15
+let qout_cm = 50f*((vsp1-vsp0)+(vsn1-vsn0))/2*1e15
+echo "q_in_cm_fall_fc = $&qin_cm"
+echo "q_in_diff_fall_fc = $&qin_diff"
+echo "q_fb_cm_fall_fc = $&qfb_cm"
+echo "q_out_cm_fall_fc = $&qout_cm"
 .endc
 .end
