@@ -65,10 +65,10 @@ XDO1P PO1 phase1_c VDD VDD sg13_hv_pmos w=0.3u l=4.2u $ long, 20 to 50 ns into t
 XDO1BN PO1B phase1 VSS VSS sg13_hv_nmos w=0.3u l=13.8u $ long, 20 to 50 ns into two switch gates
 XDO1BP PO1B phase1 VDD VDD sg13_hv_pmos w=0.3u l=5.1u $ long, 20 to 50 ns into two switch gates
 
-* Hold the vg short at power-up until a bias unit has charged 1 pF past the
+* Hold the vg short at power-up until a bias unit has charged 1.5 pF past the
 * threshold of an inverter, a few tens of microseconds after the bias starts.
 XPU power_ramp VBP VDD VDD sg13_lv_pmos w=1u l=4u $ copy of the PMOS bias unit, 25 nA
-XCPU power_ramp VSS cap_cmim w=25.8u l=25.8u $ 1 pF for about 25 us
+XCPU power_ramp VSS cap_cmim w=31.6u l=31.6u $ 1.5 pF for about 30 us
 XPHN power_hold power_ramp VSS VSS sg13_hv_nmos w=0.3u l=4u $ long, little current on the slow ramp
 XPHP power_hold power_ramp VDD VDD sg13_hv_pmos w=0.3u l=1u $ long, little current on the slow ramp
 
