@@ -82,14 +82,17 @@ XCV short_ramp VSS cap_cmim w=11.5u l=11.5u $ 200 fF, 25 nA reach the threshold 
 * sharpen the slow ramp into CALV and CALVB
 XD1N short_sense short_ramp VSS VSS sg13_hv_nmos w=0.3u l=4u $ long, little current on the slow ramp
 XD1P short_sense short_ramp VDD VDD sg13_hv_pmos w=0.3u l=1u $ long, little current on the slow ramp
-XD2N short_sense_b short_sense VSS VSS sg13_hv_nmos w=0.3u l=2u $ small, about 10 ns into the drivers
-XD2P short_sense_b short_sense VDD VDD sg13_hv_pmos w=0.3u l=0.45u $ matches the NMOS
-XD3N short_sense_c short_sense_b VSS VSS sg13_hv_nmos w=0.3u l=2u $ small, about 10 ns into the drivers
-XD3P short_sense_c short_sense_b VDD VDD sg13_hv_pmos w=0.3u l=0.45u $ matches the NMOS
+XD2N short_sense_b short_sense VSS VSS sg13_hv_nmos w=0.3u l=8u $ slow, keeps the driver from kicking its output past the rail
+XD2P short_sense_b short_sense VDD VDD sg13_hv_pmos w=0.3u l=1.8u $ matches the NMOS
+XD3N short_sense_c short_sense_b VSS VSS sg13_hv_nmos w=0.3u l=8u $ slow, keeps the driver from kicking its output past the rail
+XD3P short_sense_c short_sense_b VDD VDD sg13_hv_pmos w=0.3u l=1.8u $ matches the NMOS
 XDVBN CALVB short_sense_c VSS VSS sg13_hv_nmos w=0.3u l=16u $ long, 20 to 50 ns into the wire
 XDVBP CALVB short_sense_c VDD VDD sg13_hv_pmos w=0.3u l=7u $ long, 20 to 50 ns into the wire
-XDVN CALV short_sense_b VSS VSS sg13_hv_nmos w=0.3u l=11u $ long, 20 to 50 ns into four small gates
-XDVP CALV short_sense_b VDD VDD sg13_hv_pmos w=0.3u l=4.2u $ long, 20 to 50 ns into four small gates
+
+* Drive CALV with short devices for an edge of about 10 ns. With a 30 to 60 ns
+* edge the whole amplifier stopped with a timestep too small as the vg short opened.
+XDVN CALV short_sense_b VSS VSS sg13_hv_nmos w=0.3u l=1u $ short, about 10 ns into four small gates
+XDVP CALV short_sense_b VDD VDD sg13_hv_pmos w=0.6u l=0.45u $ twice the NMOS for weaker holes
 
 * release the plates a few microseconds after CALV falls
 XPP1 plate_top VBP VDD VDD sg13_lv_pmos w=1u l=4u $ copy of the PMOS bias unit, 25 nA
@@ -100,25 +103,25 @@ XCP plate_ramp VSS cap_cmim w=11.5u l=11.5u $ 200 fF, 25 nA reach the threshold 
 * sharpen the slow ramp into CALP and CALPB
 XE1N plate_sense plate_ramp VSS VSS sg13_hv_nmos w=0.3u l=4u $ long, little current on the slow ramp
 XE1P plate_sense plate_ramp VDD VDD sg13_hv_pmos w=0.3u l=1u $ long, little current on the slow ramp
-XE2N plate_sense_b plate_sense VSS VSS sg13_hv_nmos w=0.3u l=2u $ small, about 10 ns into the drivers
-XE2P plate_sense_b plate_sense VDD VDD sg13_hv_pmos w=0.3u l=0.45u $ matches the NMOS
-XE3N plate_sense_c plate_sense_b VSS VSS sg13_hv_nmos w=0.3u l=2u $ small, about 10 ns into the drivers
-XE3P plate_sense_c plate_sense_b VDD VDD sg13_hv_pmos w=0.3u l=0.45u $ matches the NMOS
-XDPBN CALPB plate_sense_c VSS VSS sg13_hv_nmos w=0.3u l=8.3u $ long, 20 to 50 ns into four switch gates
-XDPBP CALPB plate_sense_c VDD VDD sg13_hv_pmos w=0.6u l=4.65u $ long, 20 to 50 ns into four switch gates
-XDPN CALP plate_sense_b VSS VSS sg13_hv_nmos w=0.3u l=6.8u $ long, 20 to 50 ns into four switch gates
-XDPP CALP plate_sense_b VDD VDD sg13_hv_pmos w=0.6u l=3.45u $ long, 20 to 50 ns into four switch gates
+XE2N plate_sense_b plate_sense VSS VSS sg13_hv_nmos w=0.3u l=8u $ slow, keeps the driver from kicking its output past the rail
+XE2P plate_sense_b plate_sense VDD VDD sg13_hv_pmos w=0.3u l=1.8u $ matches the NMOS
+XE3N plate_sense_c plate_sense_b VSS VSS sg13_hv_nmos w=0.3u l=8u $ slow, keeps the driver from kicking its output past the rail
+XE3P plate_sense_c plate_sense_b VDD VDD sg13_hv_pmos w=0.3u l=1.8u $ matches the NMOS
+XDPBN CALPB plate_sense_c VSS VSS sg13_hv_nmos w=0.3u l=7.8u $ long, 20 to 50 ns into four switch gates
+XDPBP CALPB plate_sense_c VDD VDD sg13_hv_pmos w=0.6u l=4.3u $ long, 20 to 50 ns into four switch gates
+XDPN CALP plate_sense_b VSS VSS sg13_hv_nmos w=0.3u l=6.3u $ long, 20 to 50 ns into four switch gates
+XDPP CALP plate_sense_b VDD VDD sg13_hv_pmos w=0.6u l=3.2u $ long, 20 to 50 ns into four switch gates
 
 * Equalize while CAL and CLK are high, or while CALV outlasts CAL. CALV is
 * high whenever CAL is, so the rule reduces to CALV and (CLK or not CAL).
-XCN1 equal_b CALV equal_mid VSS sg13_hv_nmos w=0.3u l=1u $ stack of two, small
-XCN2 equal_mid CLK VSS VSS sg13_hv_nmos w=0.3u l=1u $ stack of two, small
-XCN3 equal_mid CALB VSS VSS sg13_hv_nmos w=0.3u l=1u $ stack of two, small
-XCP1 equal_b CALV VDD VDD sg13_hv_pmos w=0.3u l=0.45u $ matches the NMOS
-XCP2 equal_top CLK VDD VDD sg13_hv_pmos w=0.6u l=0.45u $ stack of two, twice the single PMOS
-XCP3 equal_b CALB equal_top VDD sg13_hv_pmos w=0.6u l=0.45u $ stack of two, twice the single PMOS
-XCEN equal equal_b VSS VSS sg13_hv_nmos w=0.3u l=2u $ small, about 10 ns into the drivers
-XCEP equal equal_b VDD VDD sg13_hv_pmos w=0.3u l=0.45u $ matches the NMOS
+XCN1 equal_b CALV equal_mid VSS sg13_hv_nmos w=0.3u l=4u $ stack of two, slow for the same reason
+XCN2 equal_mid CLK VSS VSS sg13_hv_nmos w=0.3u l=4u $ stack of two, slow for the same reason
+XCN3 equal_mid CALB VSS VSS sg13_hv_nmos w=0.3u l=4u $ stack of two, slow for the same reason
+XCP1 equal_b CALV VDD VDD sg13_hv_pmos w=0.3u l=1.8u $ matches the NMOS stack
+XCP2 equal_top CLK VDD VDD sg13_hv_pmos w=0.6u l=1.8u $ stack of two, twice the single PMOS
+XCP3 equal_b CALB equal_top VDD sg13_hv_pmos w=0.6u l=1.8u $ stack of two, twice the single PMOS
+XCEN equal equal_b VSS VSS sg13_hv_nmos w=0.3u l=8u $ slow, keeps the driver from kicking its output past the rail
+XCEP equal equal_b VDD VDD sg13_hv_pmos w=0.3u l=1.8u $ matches the NMOS
 
 * drive the equalizer gates
 XDCN CRST equal_b VSS VSS sg13_hv_nmos w=0.3u l=15u $ long, 20 to 50 ns into two small gates
