@@ -9,14 +9,13 @@ almslice startup: supply ramp from zero, then calibration
 .param wide=1
 .param fclk=10k tramp=10u trst=400u tstop=2m
 
-* supply ramp with the node's decoupling
+* supply ramp
 * Every source starts at zero and the run starts from zero (uic), so no node
 * holds a start value. The 10 us ramp is written in steps of 0.5 us, because
 * each corner of the PWL restarts the time step, and a single straight ramp
 * stopped with a timestep too small near 2 us.
 VSUP vsup 0 PWL(0 0 1u 0 1.5u {0.05 * vdd} 2u {0.10 * vdd} 2.5u {0.15 * vdd} 3u {0.20 * vdd} 3.5u {0.25 * vdd} 4u {0.30 * vdd} 4.5u {0.35 * vdd} 5u {0.40 * vdd} 5.5u {0.45 * vdd} 6u {0.50 * vdd} 6.5u {0.55 * vdd} 7u {0.60 * vdd} 7.5u {0.65 * vdd} 8u {0.70 * vdd} 8.5u {0.75 * vdd} 9u {0.80 * vdd} 9.5u {0.85 * vdd} 10u {0.90 * vdd} 10.5u {0.95 * vdd} 11u {1.00 * vdd})
-RSUP vsup vdd 10
-CDEC vdd 0 100p
+RSUP vsup vdd 1m
 IBIAS ibias 0 PWL(0 0 1u 0 {1u + tramp} 100n)
 
 * logic inputs through 1 kOhm with 10 ns edges, clock after the ramp

@@ -11,10 +11,11 @@ almslice tran: 2 mV at 100 Hz for 20 ms after power-up calibration
 .param fclk=10k fsig=100 vsig=2m
 .param trst=120u tw0=10m tw1=20m tstop=20m
 
-* supply with the node's decoupling, and bias
+* supply and bias
+* The supply is fed through 1 mOhm, because with 10 Ohm and 100 pF or 1 nF of
+* decoupling ngspice stops with a timestep too small at the first phase edges.
 VSUP vsup 0 {vdd}
-RSUP vsup vdd 10
-CDEC vdd 0 100p
+RSUP vsup vdd 1m
 IBIAS ibias 0 100n
 
 * logic inputs through 1 kOhm with 10 ns edges
