@@ -6,15 +6,37 @@ XP0 IBIAS IBIAS VDD VDD sg13_lv_pmos w=4u l=4u      $ 100 nA from the pin, four 
 XP1 VCMI IBIAS VDD VDD sg13_lv_pmos w=1u l=4u       $ 25 nA, XRB adds the other 25 nA
 XP2 VCN IBIAS VDD VDD sg13_lv_pmos w=1u l=4u        $ 25 nA
 XP3 VB2 IBIAS VDD VDD sg13_lv_pmos w=1u l=4u        $ 25 nA
-XP4 VCP IBIAS VDD VDD sg13_lv_pmos w=1u l=4u        $ 25 nA
+XP4 rt IBIAS VDD VDD sg13_lv_pmos w=2u l=4u         $ 50 nA, half to the input replica, half to the cascode replica
 XP5 VBN IBIAS VDD VDD sg13_lv_pmos w=1u l=4u        $ 25 nA
 
-* replicas
-* Each diode copies the device that its line biases, so the levels track corner and temperature.
-XD1 VCMI VCMI VSS VSS sg13_lv_nmos w=0.3u l=0.13u   $ slice NMOS input at 50 nA
-XD2 VCN VCN VSS VSS sg13_lv_nmos w=0.15u l=0.13u    $ same density at 25 nA, a quiet copy for the cascodes
-XD3 VB2 VB2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u    $ stage-2 input density, the o1 reference
-XD4 VCP VCP VSS VSS sg13_lv_nmos w=0.5u l=0.25u     $ about 0.13 V below VCMI, splits the PMOS stack evenly
+* slice input replica
+XD1 VCMI VCMI VSS VSS sg13_lv_nmos w=2u l=1u        $ slice NMOS input at 50 nA, with the XRB current
+
+* NMOS cascode level
+* The lower device runs in triode under the cascode replica, so the slice
+* cascode sources sit a fixed 0.14 V above VSS, just over the saturation
+* voltage of the inputs at every corner.
+XD2 VCN VCN cx VSS sg13_lv_nmos w=0.5u l=1u         $ half a slice NMOS cascode at half its current
+XD2B cx VCN VSS VSS sg13_lv_nmos w=0.15u l=30u      $ long triode device, sets the input drain level
+
+* stage-2 input replica
+* Four devices in series act as one of four times the length, a quarter of
+* the stage-2 current density at a quarter of its current.
+XD3A VB2 VB2 b2a VSS sg13_lv_nmos w=0.15u l=10u     $ stage-2 input at 25 nA
+XD3B b2a VB2 b2b VSS sg13_lv_nmos w=0.15u l=10u     $ series part
+XD3C b2b VB2 b2c VSS sg13_lv_nmos w=0.15u l=10u     $ series part
+XD3D b2c VB2 VSS VSS sg13_lv_nmos w=0.15u l=10u     $ series part
+
+* PMOS cascode level
+* rt copies the slice tail level, one PMOS input above VCMI. The triode
+* device then drops a fixed level below it, which the slice PMOS inputs keep
+* as drain-source voltage, and the cascode replica sets VCP beneath it.
+XDP rt VCMI VSS rt sg13_hv_pmos w=3u l=4u           $ half a slice PMOS input at half its current
+XD4B rt VCP px VDD sg13_lv_pmos w=0.15u l=4.5u       $ long triode device, sets the input drain level
+XD4 px VCP VCP VDD sg13_lv_pmos w=2u l=1u           $ half a slice PMOS cascode at half its current
+XN4 VCP VBN VSS VSS sg13_lv_nmos w=1u l=4u          $ 25 nA sink
+
+* NMOS unit
 XD5 VBN VBN VSS VSS sg13_lv_nmos w=1u l=4u          $ NMOS bias unit, 25 nA
 
 * pseudoresistor gate
@@ -36,4 +58,9 @@ XH1 h1 h1 VDD VDD sg13_lv_pmos w=0.15u l=10u         $ long and narrow, a few nA
 XH2 VCMO VCMO h1 h1 sg13_lv_pmos w=0.15u l=10u
 XH3 h3 h3 VCMO VCMO sg13_lv_pmos w=0.15u l=10u
 XH4 VSS VSS h3 h3 sg13_lv_pmos w=0.15u l=10u
+
+* estimated wire loads
+Cw1 rt VSS 2f
+Cw2 cx VSS 1f
+Cw3 px VSS 1f
 .ends bias

@@ -5,8 +5,8 @@
 * The pair balances at VREF only if its tail equals one slice input current,
 * because the sensing side must then carry a quarter of each slice tail.
 * Copy one slice input at its cascoded drain level rather than the bias mirror.
-XRI ri VCMI VSS VSS sg13_lv_nmos w=0.3u l=0.13u     $ slice NMOS input
-XRC rc VCN ri VSS sg13_lv_nmos w=1u l=0.5u          $ slice NMOS cascode
+XRI ri VCMI VSS VSS sg13_lv_nmos w=2u l=1u         $ slice NMOS input
+XRC rc VCN ri VSS sg13_lv_nmos w=1u l=1u            $ slice NMOS cascode
 XRD rc rc VDD VDD sg13_lv_pmos w=2u l=4u            $ mirror master of the tail
 XT ts rc VDD VDD sg13_lv_pmos w=2u l=4u             $ one slice input current, about 50 nA
 XS1 ds INP ts VDD sg13_lv_pmos w=0.3u l=0.13u       $ half of the sensing side, gate at the o1 level

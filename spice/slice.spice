@@ -2,26 +2,23 @@
 .subckt slice VIP VIN VOP VON EN ENB FLP FLPB VBP VCP VCN VDD VSS
 
 * input flip switches
-* Thick oxide, because a thin-oxide switch held on leaks about 1 pA from its
-* gate into the virtual ground at ff_hot, which the pseudoresistor turns into
-* volts. The gates sit near VCMI, so an NMOS alone passes them.
-XSI1 VIP FLPB gp VSS sg13_hv_nmos w=0.3u l=0.45u  $ minimum thick-oxide size, the load is one gate pair
-XSI2 VIN FLPB gn VSS sg13_hv_nmos w=0.3u l=0.45u  $ matched to XSI1
-XSI3 VIP FLP gn VSS sg13_hv_nmos w=0.3u l=0.45u   $ crossed pair, as XSI1
-XSI4 VIN FLP gp VSS sg13_hv_nmos w=0.3u l=0.45u   $ crossed pair, as XSI1
+* Thick oxide, because a thin-oxide gate held at a rail leaks into the
+* virtual ground. The channel sits at VCMI, so an NMOS alone passes it.
+XSI1 VIP FLPB gp VSS sg13_hv_nmos w=1u l=0.45u    $ 16 kOhm at ss_cold, a third of the noise budget
+XSI2 VIN FLPB gn VSS sg13_hv_nmos w=1u l=0.45u    $ matched to XSI1
+XSI3 VIP FLP gn VSS sg13_hv_nmos w=1u l=0.45u     $ crossed pair, as XSI1
+XSI4 VIN FLP gp VSS sg13_hv_nmos w=1u l=0.45u     $ crossed pair, as XSI1
 
 * inverter halves
-* short channels: the long-channel threshold leaves no headroom window at ff_hot
-XMN1 dn1 gp VSS VSS sg13_lv_nmos w=0.3u l=0.13u   $ 50 nA near weak inversion, VGS about 0.36 V at tt
-XMN2 dn2 gn VSS VSS sg13_lv_nmos w=0.3u l=0.13u   $ matched to XMN1
-XMP1 dp1 gp tail VDD sg13_lv_pmos w=0.15u l=0.13u $ minimum width, its gate edge leaks into the virtual ground in proportion to W
-XMP2 dp2 gn tail VDD sg13_lv_pmos w=0.15u l=0.13u $ matched to XMP1
+XMN1 dn1 gp VSS VSS sg13_lv_nmos w=2u l=1u        $ 2 um2, eight leak 0.4 pA at ff_hot, the gate current grows with area
+XMN2 dn2 gn VSS VSS sg13_lv_nmos w=2u l=1u        $ matched to XMN1
+XMP1 dp1 gp tail tail sg13_hv_pmos w=6u l=4u      $ 24 um2, its VSG lifts the tail clear of o1 at ff_hot
+XMP2 dp2 gn tail tail sg13_hv_pmos w=6u l=4u      $ matched to XMP1
 
 * cascodes
-* long channels: their low threshold leaves VDS for the inputs below and above
-XMC1 h1 cn dn1 VSS sg13_lv_nmos w=1u l=0.5u       $ VGS about 0.2 V, so XMN1 keeps about 0.15 V
-XMC2 h2 cn dn2 VSS sg13_lv_nmos w=1u l=0.5u       $ matched to XMC1
-XMC3 h1 VCP dp1 VDD sg13_lv_pmos w=4u l=1u        $ VSG about 0.28 V at tt
+XMC1 h1 cn dn1 VSS sg13_lv_nmos w=1u l=1u         $ twice the VCN replica, holds the input drain at 0.14 V
+XMC2 h2 cn dn2 VSS sg13_lv_nmos w=1u l=1u         $ matched to XMC1
+XMC3 h1 VCP dp1 VDD sg13_lv_pmos w=4u l=1u        $ twice the VCP replica
 XMC4 h2 VCP dp2 VDD sg13_lv_pmos w=4u l=1u        $ matched to XMC3
 
 * tail
@@ -36,7 +33,7 @@ XEC2 cn ENB VCN VDD sg13_lv_pmos w=0.15u l=0.13u  $ PMOS half
 XEC3 cn ENB VSS VSS sg13_lv_nmos w=0.15u l=0.13u  $ grounds the cascodes when disabled
 
 * output flip switches
-* the output swings a few millivolts near VCMI, so NMOS switches pass it
+* the output swings a few millivolts near the o1 level, so NMOS switches pass it
 XSO1 h2 FLPB VOP VSS sg13_lv_nmos w=0.3u l=0.13u  $ straight
 XSO2 h1 FLPB VON VSS sg13_lv_nmos w=0.3u l=0.13u  $ straight
 XSO3 h1 FLP VOP VSS sg13_lv_nmos w=0.3u l=0.13u   $ crossed
@@ -48,4 +45,6 @@ Cw2 gn VSS 2f
 Cw3 h1 VSS 2f
 Cw4 h2 VSS 2f
 Cw5 tail VSS 1f
+Cw6 dn1 VSS 1f
+Cw7 dn2 VSS 1f
 .ends slice

@@ -2,9 +2,10 @@
 .subckt stage2 VIP VIN VOP VON CAL CALB CRST CRSTB VCTL VDD VSS
 
 * common-source pair
-* same current density as the slice inputs, so its input level equals VCMI
-XN1 VON VIP VSS VSS sg13_lv_nmos w=0.6u l=0.13u    $ 100 nA
-XN2 VOP VIN VSS VSS sg13_lv_nmos w=0.6u l=0.13u    $ matched to XN1
+* Long and narrow, so the input level sits far enough above VCMI for the
+* slice NMOS input and cascode below o1.
+XN1 VON VIP VSS VSS sg13_lv_nmos w=0.15u l=10u     $ 100 nA at 0.3 V at ff_hot
+XN2 VOP VIN VSS VSS sg13_lv_nmos w=0.15u l=10u     $ matched to XN1
 XP1 VON VCTL VDD VDD sg13_lv_pmos w=4u l=1u ng=4   $ 100 nA, four fingers of the CMFB2 mirror master
 XP2 VOP VCTL VDD VDD sg13_lv_pmos w=4u l=1u ng=4   $ matched to XP1
 
