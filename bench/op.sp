@@ -1,7 +1,7 @@
 almslice op: headroom of the slices and stage 2
 .include $ROOT/spice/slice_array.spice
 .include $ROOT/spice/almslice_amp.spice
-.option method=gear reltol=1e-3 gmin=1e-14
+.option method=gear reltol=1e-3 abstol=1e-15 gmin=1e-14
 
 .param wide=1
 
@@ -45,19 +45,14 @@ xamp vdd 0 inp inn outp outn ibias clk cal calb cmp
 CLP outp 0 4.5p
 CLN outn 0 4.5p
 
-* Start the operating point search near the intended levels, because the
-* common-mode loops also admit a state with the first stage cut off.
-.nodeset v(xamp.vgp)=0.37 v(xamp.vgn)=0.37 v(xamp.o1p)=0.34 v(xamp.o1n)=0.34
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2}
-.nodeset v(t1)=0.86 v(t2)=0.92
-.nodeset v(xamp.xarray.xs0.tail)={1 > 0.5 ? 0.8 : 0.6} v(xamp.xarray.xs0.dn1)={1 > 0.5 ? 0.14 : 0} v(xamp.xarray.xs0.dn2)={1 > 0.5 ? 0.14 : 0}
-.nodeset v(xamp.xarray.xs1.tail)={1 > 0.5 ? 0.8 : 0.6} v(xamp.xarray.xs1.dn1)={1 > 0.5 ? 0.14 : 0} v(xamp.xarray.xs1.dn2)={1 > 0.5 ? 0.14 : 0}
-.nodeset v(xamp.xarray.xs2.tail)={wide > 0.5 ? 0.8 : 0.6} v(xamp.xarray.xs2.dn1)={wide > 0.5 ? 0.14 : 0} v(xamp.xarray.xs2.dn2)={wide > 0.5 ? 0.14 : 0}
-.nodeset v(xamp.xarray.xs3.tail)={wide > 0.5 ? 0.8 : 0.6} v(xamp.xarray.xs3.dn1)={wide > 0.5 ? 0.14 : 0} v(xamp.xarray.xs3.dn2)={wide > 0.5 ? 0.14 : 0}
-.nodeset v(xamp.xarray.xs4.tail)={wide > 0.5 ? 0.8 : 0.6} v(xamp.xarray.xs4.dn1)={wide > 0.5 ? 0.14 : 0} v(xamp.xarray.xs4.dn2)={wide > 0.5 ? 0.14 : 0}
-.nodeset v(xamp.xarray.xs5.tail)={wide > 0.5 ? 0.8 : 0.6} v(xamp.xarray.xs5.dn1)={wide > 0.5 ? 0.14 : 0} v(xamp.xarray.xs5.dn2)={wide > 0.5 ? 0.14 : 0}
-.nodeset v(xamp.xarray.xs6.tail)={wide > 0.5 ? 0.8 : 0.6} v(xamp.xarray.xs6.dn1)={wide > 0.5 ? 0.14 : 0} v(xamp.xarray.xs6.dn2)={wide > 0.5 ? 0.14 : 0}
-.nodeset v(xamp.xarray.xs7.tail)={wide > 0.5 ? 0.8 : 0.6} v(xamp.xarray.xs7.dn1)={wide > 0.5 ? 0.14 : 0} v(xamp.xarray.xs7.dn2)={wide > 0.5 ? 0.14 : 0}
+* pseudoresistor at the VCMI level, 1 mV and 0.3 V across it
+IBR ibr 0 100n
+xbr ibr vbnr vbpr vcmir vcnr vcpr vb2r vcmor vrbr vdd 0 bias
+ERB rbx 0 vcmir 0 1
+VRB rba rbx 1m
+xrb rba vcmir vrbr 0 pseudores
+VRL rla rbx 0.3
+xrl rla vcmir vrbr 0 pseudores
 
 .control
 set num_threads=1
@@ -65,7 +60,7 @@ op
 
 * devices of one slice
 set slice_device = ( xmn1 xmn2 xmp1 xmp2 xmc1 xmc2 xmc3 xmc4 xmt )
-set slice_model = ( nmos nmos pmos pmos nmos nmos pmos pmos pmos )
+set slice_model = ( lv_nmos lv_nmos hv_pmos hv_pmos lv_nmos lv_nmos lv_pmos lv_pmos lv_pmos )
 set slice_group = ( slice_in_n slice_in_n slice_in_p slice_in_p slice_casc_n slice_casc_n slice_casc_p slice_casc_p slice_tail )
 
 * list the enabled slices
@@ -86,7 +81,7 @@ end
 
 * add stage 2
 set path = ( $path xamp.xstage2.xn1 xamp.xstage2.xn2 xamp.xstage2.xp1 xamp.xstage2.xp2 )
-set model = ( $model nmos nmos pmos pmos )
+set model = ( $model lv_nmos lv_nmos lv_pmos lv_pmos )
 set group = ( $group stage2_n stage2_n stage2_p stage2_p )
 
 * clear the minima
@@ -104,8 +99,8 @@ foreach p $path
   let index = index + 1
   set m = $model[$&index]
   set g = $group[$&index]
-  let vds_mv = 1000 * @n.{$p}.nsg13_lv_{$m}[vds]
-  let vdsat_mv = 1000 * @n.{$p}.nsg13_lv_{$m}[vdss]
+  let vds_mv = 1000 * @n.{$p}.nsg13_{$m}[vds]
+  let vdsat_mv = 1000 * @n.{$p}.nsg13_{$m}[vdss]
   let margin_mv = vds_mv - vdsat_mv
   echo "$p  $&vds_mv  $&vdsat_mv  $&margin_mv"
 
@@ -124,8 +119,40 @@ let ut_mv = 1000 * 1.380649e-23 * @n.xamp.xstage2.xn1.nsg13_lv_nmos[tk] / 1.6021
 let three_ut_mv = 3 * ut_mv
 echo "3 UT at the run temperature  $&three_ut_mv mV"
 
+* flip switches that are on
+* A switch counts as on below 10 MOhm, so the off ones drop out.
+let ron_flip_kohm = 0
+foreach k 0 1 2 3 4 5 6 7
+  let on = v(en{$k}) gt (0.5 * v(vsup))
+  if on
+    foreach s xsi1 xsi2 xsi3 xsi4
+      let ron_kohm = 1e-3 / @n.xamp.xarray.xs{$k}.{$s}.nsg13_hv_nmos[gds]
+      if ron_kohm lt 1e4
+        if ron_kohm gt ron_flip_kohm
+          let ron_flip_kohm = ron_kohm
+        end
+      end
+    end
+  end
+end
+
+* pseudoresistor and the gate current into vg
+* The leakage into each virtual ground leaves through its pseudoresistor, so
+* its offset from VCMI over Rb gives the current.
+let rb_gohm = 1m / abs(i(VRB)) / 1e9
+let ilim_pa = abs(i(VRL)) * 1e12
+let ig_vgp_pa = 1e3 * (v(xamp.vgp) - v(xamp.vcmi)) / rb_gohm
+let ig_vgn_pa = 1e3 * (v(xamp.vgn) - v(xamp.vcmi)) / rb_gohm
+let ig_vg_max_pa = abs(ig_vgp_pa)
+if abs(ig_vgn_pa) gt ig_vg_max_pa
+  let ig_vg_max_pa = abs(ig_vgn_pa)
+end
+let vg_cm_error_mv = abs(500 * (v(xamp.vgp) + v(xamp.vgn)) - 1000 * v(xamp.vcmi))
+
 * common modes
 let o1_cm_mv = 500 * (v(xamp.o1p) + v(xamp.o1n))
+let vb2_mv = 1000 * v(xamp.vb2)
+let vcmi_mv = 1000 * v(xamp.vcmi)
 let vg_cm_mv = 500 * (v(xamp.vgp) + v(xamp.vgn))
 let out_cm_mv = 500 * (v(outp) + v(outn))
 
@@ -140,7 +167,8 @@ foreach g slice_in_n slice_in_p slice_casc_n slice_casc_p slice_tail stage2_n st
 end
 if empty eq 0
   print vds_margin_min_mv slice_in_n_mv slice_in_p_mv slice_casc_n_mv slice_casc_p_mv slice_tail_mv stage2_n_mv stage2_p_mv
-  print o1_cm_mv vg_cm_mv out_cm_mv
+  print o1_cm_mv vg_cm_mv out_cm_mv vb2_mv vcmi_mv
+  print ig_vg_max_pa ig_vgp_pa ig_vgn_pa rb_gohm ilim_pa vg_cm_error_mv ron_flip_kohm
 end
 .endc
 .end
