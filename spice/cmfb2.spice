@@ -12,7 +12,8 @@ XR2 INN vs pseudores_sense
 * error amplifier
 * The tail is half a stage-2 input device on the stage-2 input level, so the
 * pair balances at VREF when the loads carry the stage-2 current.
-XT tn VB2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u       $ half of a stage-2 input, about 50 nA
+XT tn VB2 tm VSS sg13_lv_nmos w=0.15u l=10u         $ two in series make half a stage-2 input, about 50 nA
+XT2 tm VB2 VSS VSS sg13_lv_nmos w=0.15u l=10u       $ series part
 XA da vs tn VSS sg13_lv_nmos w=1u l=1u              $ long channel, low VGS leaves the tail its headroom
 XB VCTL VREF tn VSS sg13_lv_nmos w=1u l=1u          $ matched to XA
 XLA da da VDD VDD sg13_lv_pmos w=1u l=1u            $ diode load
@@ -21,4 +22,5 @@ XLB VCTL VCTL VDD VDD sg13_lv_pmos w=1u l=1u        $ diode master of the stage-
 * estimated wire loads
 Cw1 VCTL VSS 10f
 Cw2 vs VSS 2f
+Cw3 tm VSS 1f
 .ends cmfb2
