@@ -8,7 +8,6 @@ almslice ac: closed-loop gain, bandwidth and the margins of its three loops
 * supply, bias and static control
 VSUP vsup 0 {vdd}
 RSUP vsup vdd 10
-VCLK clk 0 {(cal_slices > 0) ? 0 : vdd}
 VCAL cal 0 {(cal_slices > 0) ? vdd : 0}
 VCALB calb 0 {(cal_slices > 0) ? 0 : vdd}
 VEN0 en0 0 {((cal_slices > 0) ? (cal_slices > 0) : 1) * vdd}
@@ -30,6 +29,15 @@ BENB7 enb7 0 V={vdd} - v(en7)
 VFLP flp 0 0
 VFLPB flpb 0 {vdd}
 VSEL sel 0 {cal_slices}
+
+* Hold CLK high, so that in the calibration configuration CRST equalizes o1
+* and the outputs. With the loop open and the outputs free there is no
+* operating point inside the rails.
+VCLK clk 0 {vdd}
+
+* The calibration configuration reaches its operating point only after more
+* Newton and source steps than the defaults allow.
+.option itl1=1000 itl6=200
 
 * differential input through 1 kOhm a side
 VINP sinp 0 {vdd/2} ac 0.5
