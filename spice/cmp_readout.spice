@@ -5,27 +5,40 @@
 XT tn VBN ts VSS sg13_lv_nmos w=1u l=4u          $ bias unit, 25 nA
 XE ts EN VSS VSS sg13_lv_nmos w=0.3u l=0.13u     $ cuts the tail outside calibration
 
-* input pair with mirror load
+* input pair
 * Inputs sit at the output common mode, so NMOS inputs leave their tail ample headroom.
-XA da INP tn VSS sg13_lv_nmos w=0.5u l=0.5u      $ moderate length, the decision is slow enough
-XB db INN tn VSS sg13_lv_nmos w=0.5u l=0.5u      $ matched to XA
-XLA da da top VDD sg13_lv_pmos w=0.5u l=0.5u     $ mirror master
-XLB db da top VDD sg13_lv_pmos w=0.5u l=0.5u     $ mirror copy, db rises when INP is above INN
+XA da INP tn VSS sg13_lv_nmos w=1u l=2u          $ long, its output resistance holds the latch at ff_hot
+XB db INN tn VSS sg13_lv_nmos w=1u l=2u          $ matched to XA
+
+* Cross-coupled loads 1.2 times the diodes make the pair bistable, so the
+* decision holds while CRST equalizes the outputs and no node rests mid-supply.
+XLA da da top VDD sg13_lv_pmos w=1u l=2u         $ diode load
+XLB db db top VDD sg13_lv_pmos w=1u l=2u         $ matched to XLA
+XKA da db top VDD sg13_lv_pmos w=1.2u l=2u       $ cross load, sets the hysteresis
+XKB db da top VDD sg13_lv_pmos w=1.2u l=2u       $ matched to XKA
+
+* rail-to-rail output stage
+XOA oa da top VDD sg13_lv_pmos w=1u l=2u         $ copies the current of XLA
+XOB ob db top VDD sg13_lv_pmos w=1u l=2u         $ copies the current of XLB
+XMB ob ob VSS VSS sg13_lv_nmos w=1u l=2u         $ mirror master
+XMA oa ob VSS VSS sg13_lv_nmos w=1u l=2u         $ oa rises when INP is above INN
 
 * Cut the load supply too, because the parked output would otherwise draw
-* current through XB in reverse.
-XEP top ENB VDD VDD sg13_lv_pmos w=0.6u l=0.13u  $ switch only
+* current through the output stage.
+XEP top ENB VDD VDD sg13_hv_pmos w=0.6u l=0.45u  $ thick oxide, the thin-oxide switch leaked 5 nA at ff_hot
 
 * park the output low when disabled
-XP db ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u    $ holds the inverter input at VSS, so no static current
+XP oa ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u    $ holds the inverter input at VSS, so no static current
 
 * output inverters
-XI1N ob db VSS VSS sg13_lv_nmos w=0.3u l=0.13u   $ minimum
-XI1P ob db VDD VDD sg13_lv_pmos w=0.3u l=1u      $ long, limits the crowbar current of the slow edge
-XI2N OUT ob VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ minimum
-XI2P OUT ob VDD VDD sg13_lv_pmos w=0.6u l=0.13u  $ twice the NMOS
+XI1N oi oa VSS VSS sg13_lv_nmos w=0.3u l=0.13u   $ short, its higher threshold keeps the parked leakage low
+XI1P oi oa VDD VDD sg13_lv_pmos w=0.3u l=1u      $ long, limits the crowbar current of the slow edge
+XI2N OUT oi VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ minimum
+XI2P OUT oi VDD VDD sg13_lv_pmos w=0.6u l=0.13u  $ twice the NMOS
 
 * estimated wire loads
-Cw1 db VSS 2f
-Cw2 OUT VSS 5f
+Cw1 da VSS 2f
+Cw2 db VSS 2f
+Cw3 oa VSS 2f
+Cw4 OUT VSS 5f
 .ends cmp_readout
