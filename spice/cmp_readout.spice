@@ -27,7 +27,10 @@ XMA oa ob VSS VSS sg13_lv_nmos w=1u l=2u         $ oa rises when INP is above IN
 * current through the output stage.
 XEP top ENB VDD VDD sg13_hv_pmos w=0.6u l=0.45u  $ thick oxide, the thin-oxide switch leaked 5 nA at ff_hot
 
-* park the output low when disabled
+* park the loads and the output low when disabled
+* Floating load nodes stopped the operating point of the whole amplifier.
+XPA da ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u   $ switch only
+XPB db ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u   $ matched to XPA
 XP oa ENB VSS VSS sg13_lv_nmos w=0.3u l=0.13u    $ holds the inverter input at VSS, so no static current
 
 * output inverters

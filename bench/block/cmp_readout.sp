@@ -9,12 +9,12 @@ XBN vbn vbn 0 0 sg13_lv_nmos w=1u l=4u $ copy of the bias unit diode
 
 * Differential input in 100 us cycles, zero for the first half as under CRST
 * and the test step for the second half: +10, -10, +1, -1 mV, zero after -1 mV,
-* +1 mV, zero after +1 mV. Ramps of 10 mV follow for the trip points.
+* +1 mV, zero after +1 mV. Ramps of 40 mV follow for the trip points.
 VD vd 0 PWL(0 0
 + 50u 0 51u 10m 100u 10m 101u 0 150u 0 151u -10m 200u -10m 201u 0
 + 250u 0 251u 1m 300u 1m 301u 0 350u 0 351u -1m 400u -1m 401u 0
 + 500u 0 550u 0 551u 1m 600u 1m 601u 0
-+ 720u 0 721u -5m 920u 5m 1120u -5m 1121u 0)
++ 720u 0 721u -20m 920u 20m 1120u -20m 1121u 0)
 BINP sinp 0 V={vdd / 2} + v(vd) / 2
 BINN sinn 0 V={vdd / 2} - v(vd) / 2
 RINP sinp inp 100k
