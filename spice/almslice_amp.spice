@@ -25,9 +25,9 @@ xcinn3 cinn vgn cap_cmim w=66.6u l=66.6u
 
 * feedback chopper and capacitors
 * Crossed, because OUTP follows vgp without inversion.
-xchfb FBP FBN fbp fbn pi1 pi1b pi2 pi2b VDD VSS chopper
-xcfbp fbp vgn cap_cmim w=11.49u l=11.49u  $ 0.2 pF with its perimeter term, sets the gain of 100
-xcfbn fbn vgp cap_cmim w=11.49u l=11.49u
+xchfb FBP FBN cfbp cfbn pi1 pi1b pi2 pi2b VDD VSS chopper
+xcfbp cfbp vgn cap_cmim w=11.49u l=11.49u  $ 0.2 pF with its perimeter term, sets the gain of 100
+xcfbn cfbn vgp cap_cmim w=11.49u l=11.49u
 
 * virtual ground bias
 xrbp vgp vcmi vrb VSS pseudores
@@ -43,10 +43,10 @@ xsip1 cinp calp INN VSS sg13_lv_nmos w=0.8u l=0.3u    $ as the input chopper
 xsip2 cinp calpb INN VDD sg13_lv_pmos w=0.8u l=0.3u
 xsin1 cinn calp INN VSS sg13_lv_nmos w=0.8u l=0.3u
 xsin2 cinn calpb INN VDD sg13_lv_pmos w=0.8u l=0.3u
-xsfp1 fbp calp vcmo VSS sg13_lv_nmos w=0.8u l=0.3u    $ as the feedback chopper
-xsfp2 fbp calpb vcmo VDD sg13_lv_pmos w=0.8u l=0.3u
-xsfn1 fbn calp vcmo VSS sg13_lv_nmos w=0.8u l=0.3u
-xsfn2 fbn calpb vcmo VDD sg13_lv_pmos w=0.8u l=0.3u
+xsfp1 cfbp calp vcmo VSS sg13_lv_nmos w=0.8u l=0.3u    $ as the feedback chopper
+xsfp2 cfbp calpb vcmo VDD sg13_lv_pmos w=0.8u l=0.3u
+xsfn1 cfbn calp vcmo VSS sg13_lv_nmos w=0.8u l=0.3u
+xsfn2 cfbn calpb vcmo VDD sg13_lv_pmos w=0.8u l=0.3u
 
 * first stage
 xarray vgp vgn o1p o1n
@@ -72,4 +72,6 @@ cwo1p o1p VSS 10f
 cwo1n o1n VSS 10f
 cwcip cinp VSS 10f
 cwcin cinn VSS 10f
+cwfbp cfbp VSS 5f
+cwfbn cfbn VSS 5f
 .ends almslice_amp
