@@ -1,7 +1,11 @@
 almslice ac: closed-loop gain, bandwidth and the margins of its three loops
 .include $ROOT/spice/slice_array.spice
 .include $ROOT/spice/almslice_amp.spice
-.option method=gear reltol=1e-3 gmin=1e-14
+.option method=gear reltol=1e-3 gmin=1e-14 rshunt=1e15
+
+* The shunt of 1e15 Ohm on every node gives the middle node of an off
+* thick-oxide stack a conductance, without which no solver step converges at
+* tt. It adds 0.2 fA at the virtual grounds.
 
 .param wide=1 cal_slices=0
 
@@ -59,7 +63,7 @@ CLN outn 0 4.5p
 
 * Start the operating point search near the intended levels, because the
 * common-mode loops also admit a state with the first stage cut off.
-.nodeset v(xamp.vgp)=0.37 v(xamp.vgn)=0.37 v(xamp.o1p)=0.34 v(xamp.o1n)=0.34
+.nodeset v(xamp.vgp)=0.2 v(xamp.vgn)=0.2 v(xamp.o1p)=0.39 v(xamp.o1n)=0.39
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xamp.vcmo)={vdd/2}
 .nodeset v(t1o)=0.86 v(t1i)=0.86 v(t2o)=0.92 v(t2i)=0.92
 .nodeset v(xamp.xarray.xs0.tail)={((cal_slices > 0) ? (cal_slices > 0) : 1) > 0.5 ? 0.8 : 0.6} v(xamp.xarray.xs0.dn1)={((cal_slices > 0) ? (cal_slices > 0) : 1) > 0.5 ? 0.14 : 0} v(xamp.xarray.xs0.dn2)={((cal_slices > 0) ? (cal_slices > 0) : 1) > 0.5 ? 0.14 : 0}

@@ -1,7 +1,11 @@
 almslice noise: input-referred spot noise at 10 kHz, choppers held
 .include $ROOT/spice/slice_array.spice
 .include $ROOT/spice/almslice_amp.spice
-.option method=gear reltol=1e-3 gmin=1e-14
+.option method=gear reltol=1e-3 gmin=1e-14 rshunt=1e15
+
+* The shunt of 1e15 Ohm on every node gives the middle node of an off
+* thick-oxide stack a conductance, without which no solver step converges at
+* tt. It adds 0.2 fA at the virtual grounds.
 
 .param wide=1
 
@@ -44,20 +48,6 @@ xamp vdd 0 inp inn outp outn ibias clk cal calb cmp
 + outp outn t1 t1 t2 t2 almslice_amp
 CLP outp 0 4.5p
 CLN outn 0 4.5p
-
-* Start the operating point search near the intended levels, because the
-* common-mode loops also admit a state with the first stage cut off.
-.nodeset v(xamp.vgp)=0.37 v(xamp.vgn)=0.37 v(xamp.o1p)=0.34 v(xamp.o1n)=0.34
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xamp.vcmo)={vdd/2}
-.nodeset v(t1)=0.86 v(t2)=0.92
-.nodeset v(xamp.xarray.xs0.tail)={1 > 0.5 ? 0.8 : 0.6} v(xamp.xarray.xs0.dn1)={1 > 0.5 ? 0.14 : 0} v(xamp.xarray.xs0.dn2)={1 > 0.5 ? 0.14 : 0}
-.nodeset v(xamp.xarray.xs1.tail)={1 > 0.5 ? 0.8 : 0.6} v(xamp.xarray.xs1.dn1)={1 > 0.5 ? 0.14 : 0} v(xamp.xarray.xs1.dn2)={1 > 0.5 ? 0.14 : 0}
-.nodeset v(xamp.xarray.xs2.tail)={wide > 0.5 ? 0.8 : 0.6} v(xamp.xarray.xs2.dn1)={wide > 0.5 ? 0.14 : 0} v(xamp.xarray.xs2.dn2)={wide > 0.5 ? 0.14 : 0}
-.nodeset v(xamp.xarray.xs3.tail)={wide > 0.5 ? 0.8 : 0.6} v(xamp.xarray.xs3.dn1)={wide > 0.5 ? 0.14 : 0} v(xamp.xarray.xs3.dn2)={wide > 0.5 ? 0.14 : 0}
-.nodeset v(xamp.xarray.xs4.tail)={wide > 0.5 ? 0.8 : 0.6} v(xamp.xarray.xs4.dn1)={wide > 0.5 ? 0.14 : 0} v(xamp.xarray.xs4.dn2)={wide > 0.5 ? 0.14 : 0}
-.nodeset v(xamp.xarray.xs5.tail)={wide > 0.5 ? 0.8 : 0.6} v(xamp.xarray.xs5.dn1)={wide > 0.5 ? 0.14 : 0} v(xamp.xarray.xs5.dn2)={wide > 0.5 ? 0.14 : 0}
-.nodeset v(xamp.xarray.xs6.tail)={wide > 0.5 ? 0.8 : 0.6} v(xamp.xarray.xs6.dn1)={wide > 0.5 ? 0.14 : 0} v(xamp.xarray.xs6.dn2)={wide > 0.5 ? 0.14 : 0}
-.nodeset v(xamp.xarray.xs7.tail)={wide > 0.5 ? 0.8 : 0.6} v(xamp.xarray.xs7.dn1)={wide > 0.5 ? 0.14 : 0} v(xamp.xarray.xs7.dn2)={wide > 0.5 ? 0.14 : 0}
 
 .control
 set num_threads=1

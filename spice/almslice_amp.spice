@@ -26,8 +26,8 @@ xcinn3 cinn vgn cap_cmim w=66.6u l=66.6u
 * feedback chopper and capacitors
 * Crossed, because OUTP follows vgp without inversion.
 xchfb FBP FBN cfbp cfbn pi1 pi1b pi2 pi2b VDD VSS chopper
-xcfbp cfbp vgn cap_cmim w=11.49u l=11.49u  $ 0.2 pF with its perimeter term, sets the gain of 100
-xcfbn cfbn vgp cap_cmim w=11.49u l=11.49u
+xcfbp cfbp vgn cap_cmim w=11.41u l=11.41u  $ 0.197 pF with its perimeter term, 0.12 dB above 40 dB for the loop gain at 10 Hz
+xcfbn cfbn vgp cap_cmim w=11.41u l=11.41u
 
 * virtual ground bias
 xrbp vgp vcmi vrb VSS pseudores
@@ -56,6 +56,12 @@ xarray vgp vgn o1p o1n
 + FLPB0 FLPB1 FLPB2 FLPB3 FLPB4 FLPB5 FLPB6 FLPB7
 + T1I vcp vcn VDD VSS slice_array
 xcmfb1 o1p o1n vb2 T1O CAL vcmi vcn VDD VSS cmfb1
+
+* Hold o1 while the output chopper is open. Its 250 to 600 ns of non-overlap
+* would otherwise let the first-stage current swing the bare o1 nodes by
+* hundreds of millivolts at every clock edge.
+xco1p o1p VSS cap_cmim w=18.2u l=18.2u  $ 0.5 pF, 10 nA of imbalance moves it 6 mV in 300 ns
+xco1n o1n VSS cap_cmim w=18.2u l=18.2u
 
 * output chopper and second stage
 xchout o1p o1n s2p s2n po1 po1b po2 po2b VDD VSS chopper
