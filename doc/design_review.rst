@@ -2,11 +2,12 @@ Design review findings
 ======================
 
 This table follows the findings DR1 to DR11 of the design review of the
-almslice plan and three later cases (R1 to R3) that were found by reading the
-plan and the specification. Each row gives the fix that was built or the
-reason why there is none yet, the run that covers it and its status after the
-first cut. A row whose test is not built yet is on the pending list
-(``signoff/pending``).
+almslice plan, three later cases (R1 to R3) that were found by reading the
+plan and the specification, and the findings DR12 to DR22 of the review of the
+first cut. Each row gives the fix that was built or the reason why there is
+none yet, the run that covers it and its status after the second cut. A row
+whose test is not built yet, or whose figure is not met, is on the pending
+list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -130,3 +131,100 @@ first cut. A row whose test is not built yet is on the pending list
        outputs in .ic and use equal whole clock periods in both windows.
      - mc_cal
      - not built
+   * - DR12
+     - critical
+     - Noise of 550 nV/rtHz at tt, set by the flicker of the tiny slice
+       inputs and by flip switches of about 126 MOhm at ss_cold.
+     - lv NMOS inputs of 2 um by 1 um (2 um2, below the planned 4 um2, for
+       the leakage budget at ff_hot), hv PMOS inputs of 6 um by 4 um with
+       their bulk on the tail, hv flip switches of 1 um by 0.45 um.
+     - noise at every corner; op prints ron_flip_kohm
+     - noise met without start values (57.3, 58.6 and 59.2 nV/rtHz at tt,
+       ss_cold and ff_hot); flip switches 7.1 kOhm at tt, 16 kOhm at ss_cold
+       from a single device, the op row pending at ss_cold
+   * - DR13
+     - critical
+     - The 20 ms transient did not amplify, and the operating points needed
+       start values because of a second state of the virtual grounds.
+     - Thick-oxide gates on vg, a pseudoresistor whose current limit (about
+       4.7 pA at tt) is over ten times the leakage, a first-stage hold
+       capacitor on o1, and the feedback chopper put back in the loop (its
+       inner nodes had the names of its outer ones).
+     - tran row cm_error; op and noise without .nodeset
+     - op without start values at tt and ff_hot, noise at every corner; the
+       transient now amplifies after DONE but stops at a clock edge
+       (pending)
+   * - DR14
+     - critical
+     - The transient cost about 440 CPU-s per simulated ms and stopped at
+       8.0 ms.
+     - Default chgtol and abstol with xtrtol=7, and a chopper clock of 84
+       thick-oxide devices with 20 to 50 ns phase edges and 200 to 600 ns
+       of non-overlap.
+     - CPU time of each bench in the README
+     - about 90 CPU-s per simulated ms at tt, over the budget of 30; the
+       transient still stops at clock edges (pending)
+   * - DR15
+     - major
+     - The calibration-configuration operating point had no solution inside
+       the rails.
+     - The ac testbench holds CLK high, so CRST is asserted in CAL.
+     - ac with cal_slices 1 and 4 at every corner
+     - figures at tt and ff_hot, none at ss_cold; CMFB2 compensation in CAL
+       not built (pending)
+   * - DR16
+     - major
+     - gain_narrow read 39.54 dB at ff_hot.
+     - Cfb of 0.197 pF, which places the ideal gain 0.12 dB above 40 dB for
+       the loop gain at 10 Hz.
+     - ac in both modes at every corner
+     - 40.09 dB wide at tt and 39.86 dB narrow at ff_hot in runs outside CI
+   * - DR17
+     - minor
+     - The transient supply was fed through 1 mOhm.
+     - 10 Ohm with 100 pF and 1 nF of decoupling was tried with the new
+       clock and stopped at the first phase edges.
+     - tran and startup
+     - open, 1 mOhm kept (pending)
+   * - DR18
+     - minor
+     - The README table hid the rows without a figure.
+     - The table lists every row with its figure at each corner or the
+       reason for none.
+     - reading the README
+     - fixed
+   * - DR19
+     - critical
+     - A stage-2 input at the slice density put o1 below the headroom of the
+       NMOS input and cascode at ff_hot.
+     - Stage-2 inputs of 0.15 um by 10 um, about 160 times the slice density
+       (above the planned 50 to 100, because PSP's saturation voltage is
+       about 4.2 UT per device), and VB2 from four such devices in series.
+     - op headroom rows; ac gain at every corner
+     - +35 mV at tt, +21 mV at ff_hot, +18 mV at ff, 70 C, 1.1 V; ss_cold
+       pending
+   * - DR20
+     - major
+     - Inputs of 16 um2 leak over 0.5 pA into vg, and a pseudoresistor with
+       a fixed gate drive loses its current limit at ss_cold.
+     - Inputs of 2 um2, and the pseudoresistor gates from a replica fed from
+       IBIAS that stands on VCMI.
+     - op rows vg_leakage, rb and vg_cm_error
+     - 0.16 pA, 5.6 GOhm and 0.9 mV at tt; ss_cold pending
+   * - DR21
+     - major
+     - The input common mode rising through Cin kicks vg at power-up.
+     - The chopper clock holds the vg short and the Cin plate short for
+       about 30 us after the supply and releases them in the calibration's
+       order.
+     - startup from a 10 us supply ramp
+     - the release works, but the testbench stops at a clock edge at 220 us
+       (pending)
+   * - DR22
+     - major
+     - A group with no offset leaves CMP undefined.
+     - cmp_readout has cross-coupled loads for about 3.6 mV of hysteresis
+       at its input and a rail-to-rail output stage, so it holds a valid
+       level with zero input.
+     - cmp_readout block testbench; mc_cal
+     - block testbench at three corners outside CI; mc_cal not built
