@@ -1,11 +1,7 @@
 almslice ac: closed-loop gain, bandwidth and the margins of its three loops
 .include $ROOT/spice/slice_array.spice
 .include $ROOT/spice/almslice_amp.spice
-.option method=gear reltol=1e-3 gmin=1e-14 rshunt=1e15
-
-* The shunt of 1e15 Ohm on every node gives the middle node of an off
-* thick-oxide stack a conductance, without which no solver step converges at
-* tt. It adds 0.2 fA at the virtual grounds.
+.option method=gear reltol=1e-3 gmin=1e-14
 
 .param wide=1 cal_slices=0
 
@@ -61,19 +57,6 @@ IBAMP ibamp 0 100n
 CLP outp 0 4.5p
 CLN outn 0 4.5p
 
-* Start the operating point search near the intended levels, because the
-* common-mode loops also admit a state with the first stage cut off.
-.nodeset v(xamp.vgp)=0.2 v(xamp.vgn)=0.2 v(xamp.o1p)=0.39 v(xamp.o1n)=0.39
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xamp.vcmo)={vdd/2}
-.nodeset v(t1o)=0.86 v(t1i)=0.86 v(t2o)=0.92 v(t2i)=0.92
-.nodeset v(xamp.xarray.xs0.tail)={((cal_slices > 0) ? (cal_slices > 0) : 1) > 0.5 ? 0.8 : 0.6} v(xamp.xarray.xs0.dn1)={((cal_slices > 0) ? (cal_slices > 0) : 1) > 0.5 ? 0.14 : 0} v(xamp.xarray.xs0.dn2)={((cal_slices > 0) ? (cal_slices > 0) : 1) > 0.5 ? 0.14 : 0}
-.nodeset v(xamp.xarray.xs1.tail)={((cal_slices > 0) ? (cal_slices > 1) : 1) > 0.5 ? 0.8 : 0.6} v(xamp.xarray.xs1.dn1)={((cal_slices > 0) ? (cal_slices > 1) : 1) > 0.5 ? 0.14 : 0} v(xamp.xarray.xs1.dn2)={((cal_slices > 0) ? (cal_slices > 1) : 1) > 0.5 ? 0.14 : 0}
-.nodeset v(xamp.xarray.xs2.tail)={((cal_slices > 0) ? (cal_slices > 2) : wide) > 0.5 ? 0.8 : 0.6} v(xamp.xarray.xs2.dn1)={((cal_slices > 0) ? (cal_slices > 2) : wide) > 0.5 ? 0.14 : 0} v(xamp.xarray.xs2.dn2)={((cal_slices > 0) ? (cal_slices > 2) : wide) > 0.5 ? 0.14 : 0}
-.nodeset v(xamp.xarray.xs3.tail)={((cal_slices > 0) ? (cal_slices > 3) : wide) > 0.5 ? 0.8 : 0.6} v(xamp.xarray.xs3.dn1)={((cal_slices > 0) ? (cal_slices > 3) : wide) > 0.5 ? 0.14 : 0} v(xamp.xarray.xs3.dn2)={((cal_slices > 0) ? (cal_slices > 3) : wide) > 0.5 ? 0.14 : 0}
-.nodeset v(xamp.xarray.xs4.tail)={((cal_slices > 0) ? (cal_slices > 4) : wide) > 0.5 ? 0.8 : 0.6} v(xamp.xarray.xs4.dn1)={((cal_slices > 0) ? (cal_slices > 4) : wide) > 0.5 ? 0.14 : 0} v(xamp.xarray.xs4.dn2)={((cal_slices > 0) ? (cal_slices > 4) : wide) > 0.5 ? 0.14 : 0}
-.nodeset v(xamp.xarray.xs5.tail)={((cal_slices > 0) ? (cal_slices > 5) : wide) > 0.5 ? 0.8 : 0.6} v(xamp.xarray.xs5.dn1)={((cal_slices > 0) ? (cal_slices > 5) : wide) > 0.5 ? 0.14 : 0} v(xamp.xarray.xs5.dn2)={((cal_slices > 0) ? (cal_slices > 5) : wide) > 0.5 ? 0.14 : 0}
-.nodeset v(xamp.xarray.xs6.tail)={((cal_slices > 0) ? (cal_slices > 6) : wide) > 0.5 ? 0.8 : 0.6} v(xamp.xarray.xs6.dn1)={((cal_slices > 0) ? (cal_slices > 6) : wide) > 0.5 ? 0.14 : 0} v(xamp.xarray.xs6.dn2)={((cal_slices > 0) ? (cal_slices > 6) : wide) > 0.5 ? 0.14 : 0}
-.nodeset v(xamp.xarray.xs7.tail)={((cal_slices > 0) ? (cal_slices > 7) : wide) > 0.5 ? 0.8 : 0.6} v(xamp.xarray.xs7.dn1)={((cal_slices > 0) ? (cal_slices > 7) : wide) > 0.5 ? 0.14 : 0} v(xamp.xarray.xs7.dn2)={((cal_slices > 0) ? (cal_slices > 7) : wide) > 0.5 ? 0.14 : 0}
 
 * differential loop, opened at the feedback chopper input
 EDP fbp injp outp 0 1

@@ -1,11 +1,11 @@
 almslice noise: input-referred spot noise at 10 kHz, choppers held
 .include $ROOT/spice/slice_array.spice
 .include $ROOT/spice/almslice_amp.spice
-.option method=gear reltol=1e-3 gmin=1e-14 rshunt=1e15
+.option method=gear reltol=1e-3 gmin=1e-14
 
-* The shunt of 1e15 Ohm on every node gives the middle node of an off
-* thick-oxide stack a conductance, without which no solver step converges at
-* tt. It adds 0.2 fA at the virtual grounds.
+* The operating point at ss_cold needs more Newton and source steps than the
+* defaults allow.
+.option itl1=1000 itl6=200
 
 .param wide=1
 

@@ -12,7 +12,7 @@
 * bias and clock phases
 xbias IBIAS vbn vbp vcmi vcn vcp vb2 vcmo vrb VDD VSS bias
 xclock CLK CAL CALB vbn vbp pi1 pi1b pi2 pi2b po1 po1b po2 po2b crst crstb
-+ calv calvb calp calpb VDD VSS chopper_clock
++ calv calp calpb VDD VSS chopper_clock
 
 * input chopper and gain capacitors
 xchin INP INN cinp cinn pi1 pi1b pi2 pi2b VDD VSS chopper

@@ -42,7 +42,7 @@ RCLK clk_src clk 1k
 RCAL off cal 1k
 RCALB on calb 1k
 XCLOCK clk cal calb vbn vbp q1 q1b q2 q2b r1 r1b r2 r2b crst crstb
-+ calv calvb calp calpb vdd 0 chopper_clock
++ calv calp calpb vdd 0 chopper_clock
 
 * input chopper into Cin, feedback chopper into Cfb, output chopper into stage 2
 VCMI cmi 0 {vdd/2}

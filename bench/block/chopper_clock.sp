@@ -28,7 +28,7 @@ VCALB calb_src 0 pwl(0 0 {ramp} {vdd} {calstart} {vdd} {calstart+10n} 0
 RCALB calb_src calb 1k
 
 XCC clk cal calb vbn vbp pi1 pi1b pi2 pi2b po1 po1b po2 po2b crst crstb
-+ calv calvb calp calpb vdd_clock 0 chopper_clock
++ calv calp calpb vdd_clock 0 chopper_clock
 
 * input chopper into Cin
 VCM cm 0 {vdd/2}
@@ -53,8 +53,8 @@ CS2N s2n 0 50f
 
 * calibration switch and equalizer gates
 VCMI cmi 0 0.15
-XSVP cmi calv cmi 0 sg13_lv_nmos w=0.3u l=0.13u
-XSVN cmi calv cmi 0 sg13_lv_nmos w=0.3u l=0.13u
+XSVP cmi calv cmi 0 sg13_hv_nmos w=0.3u l=0.45u
+XSVN cmi calv cmi 0 sg13_hv_nmos w=0.3u l=0.45u
 XSP1 cm calp cm 0 sg13_lv_nmos w=0.8u l=0.3u
 XSP2 cm calpb cm vdd sg13_lv_pmos w=0.8u l=0.3u
 XSP3 cm calp cm 0 sg13_lv_nmos w=0.8u l=0.3u
@@ -79,13 +79,12 @@ CWPO2B po2b 0 5f
 CWCRST crst 0 5f
 CWCRSTB crstb 0 5f
 CWCALV calv 0 5f
-CWCALVB calvb 0 5f
 CWCALP calp 0 10f
 CWCALPB calpb 0 10f
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(cal) v(calb) v(calv) v(calvb) v(calp) v(calpb) v(crst) v(crstb)
+save v(vdd) v(clk) v(cal) v(calb) v(calv) v(calp) v(calpb) v(crst) v(crstb)
 + v(pi1) v(pi1b) v(pi2) v(pi2b) v(po1) v(po1b) v(po2) v(po2b) i(VMEAS)
 + v(xcc.request_b) v(xcc.ramp) v(xcc.phase2) v(xcc.phase1_b) v(xcc.power_ramp)
 + v(xcc.short_ramp) v(xcc.short_sense) v(xcc.plate_ramp) v(xcc.plate_sense) v(xcc.phase2_b) v(xcc.phase1) v(xcc.input1) v(xcc.equal_b)
@@ -184,7 +183,7 @@ let resume_us = (t_resume-t_calp_fall)*1e6
 echo "resume_us = $&resume_us"
 
 * edges of the calibration lines at the release
-foreach name calv calvb calp calpb crst crstb
+foreach name calv calp calpb crst crstb
   foreach edge rise fall
     meas tran t10 when v($name)=$lo $edge=last
     meas tran t90 when v($name)=$hi $edge=last
@@ -235,5 +234,15 @@ echo "idd_cal_na = $&idd_cal_na"
 meas tran idd_period avg i(VMEAS) from=160u to=260u
 let idd_period_na = 1e9*idd_period
 echo "idd_period_na = $&idd_period_na"
+
+* excursion of every line past its rails after the supply has settled
+foreach name pi1 pi1b pi2 pi2b po1 po1b po2 po2b crst crstb calv calp calpb
+  meas tran line_max max v($name) from=$&t_supply to=560u
+  meas tran line_min min v($name) from=$&t_supply to=560u
+  let above_mv = 1000*(line_max-supply)
+  let below_mv = -1000*line_min
+  echo "above_rail_{$name}_mv = $&above_mv"
+  echo "below_rail_{$name}_mv = $&below_mv"
+end
 .endc
 .end
