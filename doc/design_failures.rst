@@ -87,124 +87,31 @@ sits 15 mV below VB2 and the outputs at 0.598 V, at 1.29 uA from the supply.
 Transient stops at clock edges
 ------------------------------
 
-Every transient with the supply fed through 10 Ohm stops with a timestep too
-small within the first clock edges, also for the chopper clock alone. A 2 pF
-or 10 pF decoupling capacitor, looser tolerances and an initial condition on
-VDD did not cure it. With a 1 mOhm feed and gear integration the 3 ms
-calibration run stopped at 2.8 ms. With trapezoidal integration one 3 ms run
-at tt went through, calibrated in 14 cycles and drew 1.57 uW, but the 20 ms
-run of the present circuit stops at 2.0 ms, at the first clock edges after
-DONE. The chopper clock alone stopped the same way with the 10 Ohm feed.
-Bisection showed that its current-starved non-overlap delays with Schmitt
-triggers were the part that stopped it, and they were replaced with chains of
-four long-channel inverters, after which the clock alone runs with 10 Ohm. The
-whole amplifier still stopped at clock edges. Trapezoidal integration with
-chgtol of 1e-18 and abstol of 1e-15 and controller output edges of 2 ns carried
-a 4 ms run at tt through calibration (14 cycles), at about 2.9 CPU-minutes per
-simulated millisecond. The 1.55 uW drawn in that run does not describe the
-amplifier, because its outputs had collapsed to about 30 mV of common mode. The 20 ms run of the sign-off still
-stops at 8.0 ms. This is open. The transient testbenches use the 1 mOhm feed
-and say so.
+The 20 ms transient at tt still stops with a timestep too small, with cause
+unrecorded. With the current clock it stops most often 2 to 5 us after CAL
+falls (1.80 ms), where the vg short and plate short ramps trip their
+detectors, and otherwise a few hundred ns after a clock edge, where the main
+ramp trips its detectors. Trap and gear, a step limit of 0.5, 2 or 10 us,
+trtol of 7 or 100, itl4 of 100, KLU, pivrel of 0.1, gmin of 1e-15, rshunt,
+a 10 Ohm feed and an ideal supply only move the stop. Runs outside CI, each a
+copy of the design with one block replaced, narrowed it down:
 
-Long-channel inputs leave no headroom
--------------------------------------
+- With a behavioural clock (B sources with the same logic and delays, lines
+  driven through 1 MOhm) the deck ran the whole 20 ms at about 11 CPU-s per
+  simulated ms.
+- With the transistor clock added beside the behavioural one, driving dummy
+  capacitors only, it ran 4 ms three times with three step limits.
+- With one group of transistor clock lines (input phases, output phases, or
+  CALV and CALP) joined to the amplifier and the rest behavioural, the deck
+  with its 10 us step limit stopped again within 2 ms, while with a 2 us limit
+  each of these ran 4 ms. With CRST alone joined both ran 4 ms. With every
+  line joined it stops with either limit.
+- Feeding the clock's bias or supply from ideal sources, removing the MIM
+  capacitors' series resistance, adding 20 fF to every line, or driving every
+  line through 1.5 MOhm from a fast inverter did not remove the stop. A run
+  without d_cosim (controller outputs as fixed sources) stopped as well, with
+  trouble at node vdd.
 
-Long-channel inputs were tried first for their matching. The kit's
-long-channel threshold is far below the short-channel one (an NMOS of 2 um by
-1 um needs only 0.08 V at ff_hot for 50 nA), which leaves no window for o1 at
-ff_hot. The slice inputs are 0.3 um by 0.13 um, which puts o1 inside the window
-of about 0.18 V to 0.28 V at ff_hot.
-
-Flicker noise of the short-channel inputs
------------------------------------------
-
-The unchopped input-referred noise at 10 kHz is 550 nV/rtHz at tt (noise
-bench, schematic, after the PMOS inputs were halved; 363 nV/rtHz before),
-against a limit of 80 nV/rtHz. The cause has not been analysed in full. The
-small input devices are one suspect, because their flicker corner lies far
-above 10 kHz. The thick-oxide flip switches are the other, since they sit in
-series with each input gate and their resistance, about 81 kOhm at tt and
-126 MOhm at ss_cold by estimate, adds its thermal noise at the gate.
-
-Headroom at ff_hot
-------------------
-
-The op testbench gives -41 mV of VDS - VDSsat for the slice NMOS inputs at
-ff_hot and -40 mV at ff, 70 C and 1.1 V. o1 sits at 222 mV, and the NMOS input
-and cascode need two PSP saturation voltages of 143 mV each. By the plan's rule
-of 3 UT per device the margin is +13 mV. The cascode bias and the o1 level have
-not been changed yet.
-
-Feedback chopper shorted by its own node names
-----------------------------------------------
-
-The feedback chopper was placed as ``xchfb FBP FBN fbp fbn``. SPICE node names
-ignore case, so both sides of the chopper were one node and Cfb hung directly
-on the outputs. The feedback was never chopped, and in CAL the calibration
-switches tied both outputs to VCMO. A margin run of the calibration
-configuration found it (CMFB2 loop gain of one at 180 degrees). The inner
-nodes are now cfbp and cfbn.
-
-Chopper clock cost and edges
-----------------------------
-
-The clock of 135 minimum-size MOSFETs set the cost of the transient. It was
-rebuilt as one ramp slewed at 25 nA with two detector thresholds for the
-non-overlap and long thick-oxide drivers, 84 devices in all. Long thin-oxide
-inverters first drew 7.7 nA at tt and 78 nA at ff_hot through gate leakage,
-so every gate but the bias mirrors is thick oxide. Long drivers overshot the
-rails by up to 0.45 V when a fast edge reached their gates, which slower
-sharpeners cured. A slow CALV edge stopped the whole transient at the vg short
-release, so CALV keeps an edge of about 10 ns. The transient still costs about
-90 CPU-s per simulated ms at tt, against about 32 with ideal phases.
-
-Bare o1 during the non-overlap
-------------------------------
-
-With 250 ns to 600 ns of non-overlap the output chopper leaves o1 floating,
-and the first-stage current swung it by up to 0.6 V at every clock edge.
-0.5 pF on each o1 node holds it.
-
-Operating point without start values
-------------------------------------
-
-Every operating point of the closed amplifier failed at tt and fell back to
-ngspice's transient operating point, which printed a state with vg 0.45 V
-high and o1 near 0 V. The cause was the middle node of an off thick-oxide
-PMOS stack in the chopper clock, which has no conductance at all at tt. A
-shunt of 1e15 Ohm on every node (0.2 fA at vg) lets op converge without start
-values at tt and ff_hot, and noise at every corner. op still fails at ss_cold
-and ac still needs start values. This is open.
-
-Input gate leakage
-------------------
-
-Slice NMOS inputs of 4 um2 leaked 0.89 pA into each virtual ground at ff_hot,
-over the 0.5 pA budget, because their gate current rises at the low drain
-voltage that the cascode leaves. Inputs of 2 um2 leak 0.32 pA.
-
-Headroom at ff_hot with the planned o1 level
---------------------------------------------
-
-An o1 of 0.21 V at ff_hot, from 3 UT per device, gives a negative margin
-against PSP's saturation voltage of about 4.2 UT. The stage-2 inputs run at
-about 160 times the slice density instead, which puts o1 at 0.32 V at ff_hot.
-
-Comparator readout
-------------------
-
-A cross-coupled load of 1.1 times the diodes lost its latch at ff_hot, and
-the output stage sat at mid-supply drawing 2.8 uA. Loads of 1.2 times and
-2 um inputs hold it. The disabled comparator's floating load nodes stopped
-the ac operating point at tt, so they are parked low with ENB.
-
-Transient stops at clock edges
-------------------------------
-
-The second cut's 20 ms transient at tt still stops with a timestep too small.
-Runs stopped at 0.7 ms, 1.8 ms (the vg short release) and 2.3 ms, each at a
-rising clock edge, where d_cosim also reports that its time is behind
-ngspice's. Gear integration and a tighter trtol stopped at 0.7 ms as well. A
-run with the controller replaced by fixed levels stopped at the power-up
-release. This is open.
-
+So the stop needs the transistor clock's detector chain and its switches on
+the amplifier's high-impedance nodes in one Newton system. Its mechanism is
+not known yet, and the tran, startup and their rows stay open.

@@ -151,26 +151,29 @@ list (``signoff/pending``).
        capacitor on o1, and the feedback chopper put back in the loop (its
        inner nodes had the names of its outer ones).
      - tran row cm_error; op and noise without .nodeset
-     - op without start values at tt and ff_hot, noise at every corner; the
-       transient now amplifies after DONE but stops at a clock edge
-       (pending)
+     - op, ac and noise without start values or shunts at every corner,
+       once the clock logic had no floating stack node; the transient
+       amplifies after DONE but stops a few microseconds after CAL falls
+       or after a clock edge (pending)
    * - DR14
      - critical
      - The transient cost about 440 CPU-s per simulated ms and stopped at
        8.0 ms.
-     - Default chgtol and abstol with xtrtol=7, and a chopper clock of 84
-       thick-oxide devices with 20 to 50 ns phase edges and 200 to 600 ns
-       of non-overlap.
+     - Default chgtol and abstol with xtrtol=7, and a chopper clock of 104
+       thick-oxide devices whose lines are driven by current-starved
+       inverters: 20 to 50 ns edges at every corner, 200 to 585 ns of
+       non-overlap, no line more than 30 mV past its rails.
      - CPU time of each bench in the README
-     - about 90 CPU-s per simulated ms at tt, over the budget of 30; the
-       transient still stops at clock edges (pending)
+     - about 23 CPU-s per simulated ms at tt up to the stop at 1.8 ms; no
+       run reaches 20 ms with the transistor clock (pending)
    * - DR15
      - major
      - The calibration-configuration operating point had no solution inside
        the rails.
      - The ac testbench holds CLK high, so CRST is asserted in CAL.
      - ac with cal_slices 1 and 4 at every corner
-     - figures at tt and ff_hot, none at ss_cold; CMFB2 compensation in CAL
+     - figures at tt and ff_hot without start values, none at ss_cold,
+       where the operating point still fails; CMFB2 compensation in CAL
        not built (pending)
    * - DR16
      - major
@@ -182,8 +185,8 @@ list (``signoff/pending``).
    * - DR17
      - minor
      - The transient supply was fed through 1 mOhm.
-     - 10 Ohm with 100 pF and 1 nF of decoupling was tried with the new
-       clock and stopped at the first phase edges.
+     - 10 Ohm with 100 pF and 1 nF of decoupling was tried with both new
+       clocks and stopped at the first clock edges.
      - tran and startup
      - open, 1 mOhm kept (pending)
    * - DR18
@@ -201,8 +204,8 @@ list (``signoff/pending``).
        (above the planned 50 to 100, because PSP's saturation voltage is
        about 4.2 UT per device), and VB2 from four such devices in series.
      - op headroom rows; ac gain at every corner
-     - +35 mV at tt, +21 mV at ff_hot, +18 mV at ff, 70 C, 1.1 V; ss_cold
-       pending
+     - +35 mV at tt, +39 mV at ss_cold, +21 mV at ff_hot, +18 mV at ff,
+       70 C, 1.1 V
    * - DR20
      - major
      - Inputs of 16 um2 leak over 0.5 pA into vg, and a pseudoresistor with
@@ -210,7 +213,9 @@ list (``signoff/pending``).
      - Inputs of 2 um2, and the pseudoresistor gates from a replica fed from
        IBIAS that stands on VCMI.
      - op rows vg_leakage, rb and vg_cm_error
-     - 0.16 pA, 5.6 GOhm and 0.9 mV at tt; ss_cold pending
+     - 0.16, 0.065 and 0.32 pA, 5.6, 5.5 and 5.9 GOhm, 0.9, 0.35 and
+       1.9 mV at tt, ss_cold and ff_hot in wide mode; in narrow mode the
+       leakage is 0.63 pA at ff_hot (pending)
    * - DR21
      - major
      - The input common mode rising through Cin kicks vg at power-up.
@@ -218,8 +223,8 @@ list (``signoff/pending``).
        about 30 us after the supply and releases them in the calibration's
        order.
      - startup from a 10 us supply ramp
-     - the release works, but the testbench stops at a clock edge at 220 us
-       (pending)
+     - the release works in the clock block bench (CALV 32.8 us after the
+       supply at tt), but the full testbench stops at a clock edge (pending)
    * - DR22
      - major
      - A group with no offset leaves CMP undefined.
