@@ -1,7 +1,7 @@
 almslice op: headroom of the slices and stage 2
 .include $ROOT/spice/slice_array.spice
 .include $ROOT/spice/almslice_amp.spice
-.option method=gear reltol=1e-3 abstol=1e-15 gmin=1e-14
+.option method=gear reltol=1e-3 gmin=1e-14
 
 * The operating point at ss_cold needs more Newton and source steps than the
 * defaults allow; with them it converges without start values at every corner.

@@ -7,6 +7,10 @@ almslice startup: supply ramp from zero, then calibration
 .option method=trap reltol=1e-4
 
 .param wide=1
+* The run ends at 2 ms, during calibration and before CAL falls, because the
+* transient with the transistor clock stops a few microseconds after CAL
+* falls (design failures, Transient stops at clock edges). The calibration
+* length is counted by the func testbench.
 .param fclk=10k tramp=10u trst=400u tstop=2m
 
 * supply ramp
@@ -36,10 +40,8 @@ xdut vdd 0 inp inn outp outn ibias clk rst_n mode done almslice
 CLP outp 0 4.5p
 CLN outn 0 4.5p
 
-* calibration length
+* start of calibration
 .meas tran cal_start when v(xdut.cal)={vdd / 2} rise=1
-.meas tran cal_end when v(xdut.cal)={vdd / 2} fall=1
-.meas tran cal_cycles param='floor((cal_end - cal_start) * fclk + 0.5)'
 
 .tran 1u {tstop} 0 2u uic
 

@@ -91,12 +91,15 @@ Figures of the CI sign-off run on a fresh clone of commit 96806e7, 2026-12-23 (s
 <!-- end of results table -->
 
 Every row of the limits and of the project's own configuration is listed,
-with its figure at each corner or the reason for none. The 20 ms transient of
-the second cut still stops with a timestep too small at a chopper clock edge
-(at 2.3 ms at tt outside CI), so function_tt, power and cm_error have no
-figure, and the startup testbench stops the same way at 220 us. The op
-testbench converges without start values at tt and ff_hot but not at ss_cold.
-`signoff/pending` gives the reason for each open row.
+with its figure at each corner or the reason for none. The 20 ms transient
+with the transistor chopper clock still stops with a timestep too small, most
+often a few microseconds after CAL falls, so function_tt, power and cm_error
+have no figure, and the startup testbench stops the same way. Runs outside CI
+show that the stop needs the transistor clock joined to the amplifier (see
+Transient stops at clock edges in `doc/design_failures.rst`). op, ac and noise
+reach their operating points without start values; only the calibration
+configuration at ss_cold still has none. `signoff/pending` gives the reason
+for each open row.
 
 ## Set-up
 
@@ -138,9 +141,11 @@ machine (schematic, second cut):
 
 | Testbench | CPU time | Note |
 |---|---|---|
-| ac | about 60 s for each parameter set | normal operation; the calibration configuration at tt fell back to a transient operating point and ran over 10 minutes |
-| noise | about 10 s | |
-| op | about 35 s | |
-| tran | about 90 s per simulated ms | 1.8 ms in 165 s; the budget is 30 s per ms |
+| ac | about 20 to 40 s for each parameter set | normal operation in both modes and the calibration configuration, without start values |
+| noise | about 5 s | |
+| op | about 12 s | |
+| tran | about 23 s per simulated ms | up to its stop 1.8 ms after the start (41 s); the budget is 30 s per ms |
+| clock block bench (`bench/block/chopper_clock.sp`) | about 43 s | 560 us from a supply ramp |
 
-The sign-off run time of CI is given in the closing figures of its run.
+Runs made while eight other single-thread runs shared the machine, so wall
+time and CPU time agree. The sign-off run time of CI is given in the closing figures of its run.
