@@ -9,8 +9,8 @@ almslice startup: supply ramp from zero, then calibration
 .param wide=1
 * The run ends at 2 ms, during calibration and before CAL falls, because the
 * transient with the transistor clock stops a few microseconds after CAL
-* falls (design failures, Transient stops at clock edges). The calibration
-* length is counted by the func testbench.
+* falls (design failures, Second-cut transient stops at clock edges). The
+* calibration length is counted by the func testbench.
 .param fclk=10k tramp=10u trst=400u tstop=2m
 
 * supply ramp

@@ -84,8 +84,145 @@ its cascode, the tail-driver mirror is cascoded, the slice tail is four fingers
 of the 0.5 um master, and the CMFB2 tail is half a stage-2 input on VB2. o1 now
 sits 15 mV below VB2 and the outputs at 0.598 V, at 1.29 uA from the supply.
 
-Transient stops at clock edges
+First-cut transient stops at clock edges
+----------------------------------------
+
+Every transient with the supply fed through 10 Ohm stops with a timestep too
+small within the first clock edges, also for the chopper clock alone. A 2 pF
+or 10 pF decoupling capacitor, looser tolerances and an initial condition on
+VDD did not cure it. With a 1 mOhm feed and gear integration the 3 ms
+calibration run stopped at 2.8 ms. With trapezoidal integration one 3 ms run
+at tt went through, calibrated in 14 cycles and drew 1.57 uW, but the 20 ms
+run of the present circuit stops at 2.0 ms, at the first clock edges after
+DONE. The chopper clock alone stopped the same way with the 10 Ohm feed.
+Bisection showed that its current-starved non-overlap delays with Schmitt
+triggers were the part that stopped it, and they were replaced with chains of
+four long-channel inverters, after which the clock alone runs with 10 Ohm. The
+whole amplifier still stopped at clock edges. Trapezoidal integration with
+chgtol of 1e-18 and abstol of 1e-15 and controller output edges of 2 ns carried
+a 4 ms run at tt through calibration (14 cycles), at about 2.9 CPU-minutes per
+simulated millisecond. The 1.55 uW drawn in that run does not describe the
+amplifier, because its outputs had collapsed to about 30 mV of common mode. The 20 ms run of the sign-off still
+stops at 8.0 ms. This is open. The transient testbenches use the 1 mOhm feed
+and say so.
+
+Long-channel inputs leave no headroom
+-------------------------------------
+
+Long-channel inputs were tried first for their matching. The kit's
+long-channel threshold is far below the short-channel one (an NMOS of 2 um by
+1 um needs only 0.08 V at ff_hot for 50 nA), which leaves no window for o1 at
+ff_hot. The slice inputs are 0.3 um by 0.13 um, which puts o1 inside the window
+of about 0.18 V to 0.28 V at ff_hot.
+
+Flicker noise of the short-channel inputs
+-----------------------------------------
+
+The unchopped input-referred noise at 10 kHz is 550 nV/rtHz at tt (noise
+bench, schematic, after the PMOS inputs were halved; 363 nV/rtHz before),
+against a limit of 80 nV/rtHz. The cause has not been analysed in full. The
+small input devices are one suspect, because their flicker corner lies far
+above 10 kHz. The thick-oxide flip switches are the other, since they sit in
+series with each input gate and their resistance, about 81 kOhm at tt and
+126 MOhm at ss_cold by estimate, adds its thermal noise at the gate.
+
+Headroom at ff_hot
+------------------
+
+The op testbench gives -41 mV of VDS - VDSsat for the slice NMOS inputs at
+ff_hot and -40 mV at ff, 70 C and 1.1 V. o1 sits at 222 mV, and the NMOS input
+and cascode need two PSP saturation voltages of 143 mV each. By the plan's rule
+of 3 UT per device the margin is +13 mV. The cascode bias and the o1 level have
+not been changed yet.
+
+Feedback chopper shorted by its own node names
+----------------------------------------------
+
+The feedback chopper was placed as ``xchfb FBP FBN fbp fbn``. SPICE node names
+ignore case, so both sides of the chopper were one node and Cfb hung directly
+on the outputs. The feedback was never chopped, and in CAL the calibration
+switches tied both outputs to VCMO. A margin run of the calibration
+configuration found it (CMFB2 loop gain of one at 180 degrees). The inner
+nodes are now cfbp and cfbn.
+
+Chopper clock cost and edges
+----------------------------
+
+The clock of 135 minimum-size MOSFETs set the cost of the transient. It was
+rebuilt as one ramp slewed at 25 nA with two detector thresholds for the
+non-overlap and long thick-oxide drivers, 84 devices in all. Long thin-oxide
+inverters first drew 7.7 nA at tt and 78 nA at ff_hot through gate leakage,
+so every gate but the bias mirrors is thick oxide.
+
+Clock lines kicked past the rails
+---------------------------------
+
+The long-channel drivers (0.3 um by 4 to 16 um) coupled their own input edge
+into the line through their large gate-drain capacitance before their weak
+current could answer. Full-circuit transients at tt showed PO1 at -0.53 V,
+PO2B at 1.70 V and PI1B at 1.61 V at every clock edge, CALVB at -0.45 V and
+CRST at 1.56 V at the calibration release, and the drain junctions of the
+drivers forward biased. Slower sharpeners had not cured it. Each line is now
+driven by a current-starved inverter: a short switching pair at the output and
+a long, always-on limiter between each switch and its rail, so the input sees
+only the small Miller charge of a 0.45 um device. In the clock block bench
+every line stays within 30 mV of its rails at tt, ss_cold and ff_hot, and
+every edge lies between 20.0 and 49.3 ns, CALV included (20.9 to 44.4 ns), so
+CALV no longer needs its 10 ns edge. CALVB drove nothing and was removed.
+The clock has 104 devices.
+
+Bare o1 during the non-overlap
 ------------------------------
+
+With 250 ns to 600 ns of non-overlap the output chopper leaves o1 floating,
+and the first-stage current swung it by up to 0.6 V at every clock edge.
+0.5 pF on each o1 node holds it.
+
+Operating point without start values
+------------------------------------
+
+Every operating point of the closed amplifier failed at tt and fell back to
+ngspice's transient operating point, which printed a state with vg 0.45 V
+high and o1 near 0 V. The cause was the middle node of an off thick-oxide
+PMOS stack in the chopper clock's equalizer gate, which has no conductance at
+all at DC; the request and phase-1 gates had the same kind of stack. A shunt
+of 1e15 Ohm on every node stood in for a fix at first. The gates are now
+transmission-gate selectors (CRST follows CLK during CAL and CALV outside it,
+the request follows CLK unless CALP holds it), so every node is driven in
+every state. op, ac and noise now converge with no shunt and no start values:
+ac at tt, ss_cold and ff_hot in both modes and in the calibration
+configuration at tt and ff_hot, noise at all three corners, and op at all
+three corners once it may take 1000 Newton steps and 200 source steps
+(``itl1`` and ``itl6``), as ac already did, and runs with the default abstol.
+With abstol of 1e-15 the op at ss_cold converged in the testbench's own
+netlist but not in the sign-off netlist, whose elements come in another
+order. The calibration configuration at ss_cold still falls back to a
+transient operating point, which does not finish. This is open.
+
+Input gate leakage
+------------------
+
+Slice NMOS inputs of 4 um2 leaked 0.89 pA into each virtual ground at ff_hot,
+over the 0.5 pA budget, because their gate current rises at the low drain
+voltage that the cascode leaves. Inputs of 2 um2 leak 0.32 pA.
+
+Headroom at ff_hot with the planned o1 level
+--------------------------------------------
+
+An o1 of 0.21 V at ff_hot, from 3 UT per device, gives a negative margin
+against PSP's saturation voltage of about 4.2 UT. The stage-2 inputs run at
+about 160 times the slice density instead, which puts o1 at 0.32 V at ff_hot.
+
+Comparator readout
+------------------
+
+A cross-coupled load of 1.1 times the diodes lost its latch at ff_hot, and
+the output stage sat at mid-supply drawing 2.8 uA. Loads of 1.2 times and
+2 um inputs hold it. The disabled comparator's floating load nodes stopped
+the ac operating point at tt, so they are parked low with ENB.
+
+Second-cut transient stops at clock edges
+-----------------------------------------
 
 The 20 ms transient at tt still stops with a timestep too small, with cause
 unrecorded. With the current clock it stops most often 2 to 5 us after CAL
@@ -115,3 +252,15 @@ copy of the design with one block replaced, narrowed it down:
 So the stop needs the transistor clock's detector chain and its switches on
 the amplifier's high-impedance nodes in one Newton system. Its mechanism is
 not known yet, and the tran, startup and their rows stay open.
+
+Output common mode creeping after power-up
+------------------------------------------
+
+The startup testbench at tt settles in 260.8 us, against 250 us. The bias is
+settled within 30 us, but after the power-up hold releases the vg short (about
+33 us after the supply) the o1 and output common modes creep up for about
+260 us, and the output common mode idles about 80 mV above VCMO until the
+calibration shorts vg again. vg keeps the offset of about 20 mV above VCMI
+that it had at the release, and the pseudoresistors need about 0.1 s to remove
+it. A longer hold (4.5 pF instead of 1.5 pF) was tried earlier and stopped the
+transient at its release. This is open.

@@ -223,8 +223,10 @@ list (``signoff/pending``).
        about 30 us after the supply and releases them in the calibration's
        order.
      - startup from a 10 us supply ramp
-     - the release works in the clock block bench (CALV 32.8 us after the
-       supply at tt), but the full testbench stops at a clock edge (pending)
+     - the release order works (CALV 32.8 us after the supply and CALP
+       5 us later at tt in the clock block bench), but startup settles in
+       260.8 us at tt against 250 us, because vg keeps the offset it had at
+       the release (pending)
    * - DR22
      - major
      - A group with no offset leaves CMP undefined.
