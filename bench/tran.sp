@@ -9,9 +9,7 @@ almslice tran: 2 mV at 100 Hz for 20 ms after power-up calibration
 
 .param wide=1
 .param fclk=10k fsig=100 vsig=2m
-* The run ends 10 us after the window, because a window that ends on the last
-* time point can fall a rounding error past it, and the measure then fails.
-.param trst=120u tw0=10m tw1=20m tstop=20.01m
+.param trst=120u tw0=10m tw1=20m tstop=20m
 
 * supply and bias
 * The supply is fed through 1 mOhm, because with 10 Ohm and 100 pF or 1 nF of

@@ -264,3 +264,13 @@ calibration shorts vg again. vg keeps the offset of about 20 mV above VCMI
 that it had at the release, and the pseudoresistors need about 0.1 s to remove
 it. A longer hold (4.5 pF instead of 1.5 pF) was tried earlier and stopped the
 transient at its release. This is open.
+
+Gain window lost at the end of the run
+--------------------------------------
+
+A 20 ms run with a behavioural clock, made outside CI, reached 20 ms, but its
+gain and power measures failed, because ``window_end`` looked for the time of
+the window end and the last time point fell a rounding error short of it. The
+measure now looks 1 ns early, and the test case ``window_end_rounded`` (a run
+that ends 0.5 ns short of the window) gives 40.0 dB and 1.2 uW, where the old
+measure failed it.

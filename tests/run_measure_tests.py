@@ -22,6 +22,7 @@ CASES = {
     "cal_low_active": {"cal_cycles": ("not", 14, 0.5), "gain_db": (40.0, 0.05)},
     "cal_never_rises": {"cal_cycles": FAILED, "gain_db": (40.0, 0.05)},
     "window_past_end": {"gain_db": FAILED, "power_uw": FAILED, "cal_cycles": (14, 0)},
+    "window_end_rounded": {"gain_db": (40.0, 0.05), "power_uw": (1.2, 0.01)},
 }
 
 

@@ -12,7 +12,9 @@ Bgic gic 0 V=(v(inp) - v(inn)) * cos(2 * pi * fsig * time)
 
 * Find the end of the window, so that a window past the end of the run fails
 * every figure below. integ and avg stop at the end of the run without a word.
-.meas tran window_end when time={tw1}
+* The end is looked for 1 ns early, because the last time point of a run that
+* ends on the window can fall a rounding error short of it.
+.meas tran window_end when time={tw1 - 1n}
 
 * amplitudes and gain
 .meas tran out_amp param='2 * sqrt(out_sin * out_sin + out_cos * out_cos) / (window_end - tw0)'

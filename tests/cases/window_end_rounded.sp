@@ -1,0 +1,26 @@
+run ending half a nanosecond short of the window end, as rounding can leave it
+.param vdd=1.2 fclk=10k fsig=100 tw0=10m tw1=20m
+
+* calibration pulse of 14 clock periods
+.subckt calibration
+Vcal cal 0 PWL(0 0 1m 0 {1m + 10n} {vdd} 2.4m {vdd} {2.4m + 10n} 0)
+.ends
+xdut calibration
+
+* supply load of 1 uA
+VSUP vsup 0 {vdd}
+RLOAD vsup 0 1.2meg
+
+* 2 mV differential input at mid supply
+VINP inp 0 SIN({vdd / 2} 1m {fsig})
+VINN inn 0 SIN({vdd / 2} -1m {fsig})
+
+* outputs at 100 times the input
+Boutp outp 0 V=0.6 + 0.1 * sin(2 * pi * fsig * time)
+Boutn outn 0 V=0.6 - 0.1 * sin(2 * pi * fsig * time)
+
+.include $ROOT/bench/lib/measure_gain.inc
+
+* run that stops 0.5 ns before the window end
+.tran 1u 19.9999995m 0 10u
+.end
