@@ -68,11 +68,19 @@ bench/%.sp:
 layout pex model-check cal-stats:
 	@echo "$@: not built yet"; exit 1
 
-# measurement library tests
+# the generated CLK source of the transient testbenches
+.PHONY: clock-pwl
+clock-pwl:
+	$(PYTHON) tools/clock_pwl.py
+
+# measurement library tests, and the generated CLK source against its generator
 .PHONY: measure-tests
 measure-tests:
 	$(PYTHON) tests/run_measure_tests.py
 	$(PYTHON) tests/run_waveform_tests.py
+	@mkdir -p build
+	$(PYTHON) tools/clock_pwl.py --out build/clock_pwl.inc
+	cmp build/clock_pwl.inc bench/lib/clock_pwl.inc
 
 # signoff on every configuration
 test: measure-tests cosim

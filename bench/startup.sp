@@ -23,7 +23,11 @@ RSUP vsup vdd 1m
 IBIAS ibias 0 PWL(0 0 1u 0 {1u + tramp} 100n)
 
 * logic inputs through 1 kOhm with 10 ns edges, clock after the ramp
-VCLK clks 0 PULSE(0 {vdd} 20u 10n 10n {0.5 / fclk - 10n} {1 / fclk})
+* The clock is a PWL that lists every corner of every period, because
+* ngspice's periodic PULSE loses the end of some rising edges as
+* breakpoints, and the step after such an edge spans the whole edge.
+.param tclk0=20u
+.include $ROOT/bench/lib/clock_pwl.inc
 RCLK clks clk 1k
 VRST rsts 0 PWL(0 0 {trst} 0 {trst + 10n} {vdd})
 RRST rsts rst_n 1k
@@ -43,7 +47,10 @@ CLN outn 0 4.5p
 * start of calibration
 .meas tran cal_start when v(xdut.cal)={vdd / 2} rise=1
 
-.tran 1u {tstop} 0 2u uic
+* The step is limited to 1 us, because the clock's release chains switch
+* between breakpoints and converge only in steps of about 1 us or less (at
+* ss_cold a 2 us step over the power-up release stopped the run).
+.tran 1u {tstop} 0 1u uic
 
 .control
 set num_threads=1

@@ -19,7 +19,11 @@ RSUP vsup vdd 1m
 IBIAS ibias 0 100n
 
 * logic inputs through 1 kOhm with 10 ns edges
-VCLK clks 0 PULSE(0 {vdd} 0 10n 10n {0.5 / fclk - 10n} {1 / fclk})
+* The clock is a PWL that lists every corner of every period, because
+* ngspice's periodic PULSE loses the end of some rising edges as
+* breakpoints, and the step after such an edge spans the whole edge.
+.param tclk0=0
+.include $ROOT/bench/lib/clock_pwl.inc
 RCLK clks clk 1k
 VRST rsts 0 PWL(0 0 {trst} 0 {trst + 10n} {vdd})
 RRST rsts rst_n 1k

@@ -59,6 +59,14 @@ XH2 VCMO VCMO h1 h1 sg13_lv_pmos w=0.15u l=10u
 XH3 h3 h3 VCMO VCMO sg13_lv_pmos w=0.15u l=10u
 XH4 VSS VSS h3 h3 sg13_lv_pmos w=0.15u l=10u
 
+* Decouple the cascode levels. Every chopper edge kicks the slice cascode
+* gates through their gate-drain capacitance while the slice outputs float
+* in the non-overlap, which moved VCN and VCP by 12 mV at tt; 1 pF against
+* the 16 cascode gates (about 0.15 pF) divides that kick by about seven,
+* and the 25 nA that sets each level still charges it in about 40 us.
+XCVN VCN VSS cap_cmim w=25.8u l=25.8u             $ 1 pF
+XCVP VCP VSS cap_cmim w=25.8u l=25.8u             $ 1 pF, VCP follows VCMI, so it is held to VSS
+
 * estimated wire loads
 Cw1 rt VSS 2f
 Cw2 cx VSS 1f

@@ -14,54 +14,81 @@
 * 0.4 to 0.5 V past the rails at every edge. Logic is built from transmission
 * gate selectors instead of series stacks, so that no internal node floats at
 * DC in any state of the inputs.
+*
+* No node of this block may move faster than the simulator can follow.
+* Every switching event after a ramp (the phase ramp, the power-up ramp and
+* the release ramps) happens between the breakpoints of the inputs, where
+* ngspice may be taking steps of several hundred ns. The kit's PSP models
+* have no voltage limiting, so a Newton step on a fast node in such a step
+* flies past the rails; a few such steps in a chain reached megavolts, the
+* models returned NaN and the transient stopped. So every chain of stages
+* starts from an RC curve of about 400 ns (the phase ramp itself, and a
+* filter after the detector of each slow release ramp), whose curvature
+* makes the truncation-error control hold the step near 40 ns while the
+* stages switch; the detectors of slow ramps carry 200 fF, and after the RC
+* curve the slew rises stage by stage (about 20 V/us, 120 V/us, then the
+* line driver).
 
 * request phase 1 while the clock is high or the choppers are held (CALP)
 XRQN request CALPB CLK VSS sg13_hv_nmos w=0.3u l=0.45u $ selector, passes CLK while CALP is low
 XRQP request CALP CLK VDD sg13_hv_pmos w=0.3u l=0.45u $ selector, passes CLK while CALP is low
 XRQH request CALPB VDD VDD sg13_hv_pmos w=0.3u l=0.45u $ selector, holds the request high while CALP
-XRBN request_b request VSS VSS sg13_hv_nmos w=0.3u l=0.45u $ short, into two small switch gates
-XRBP request_b request VDD VDD sg13_hv_pmos w=0.3u l=0.45u $ short, into two small switch gates
 
-* slew the request at one bias unit each way
-XSP1 ramp_top VBP VDD VDD sg13_lv_pmos w=1u l=4u $ copy of the PMOS bias unit, 25 nA
-XSP2 ramp request_b ramp_top VDD sg13_hv_pmos w=0.3u l=0.45u $ switch only
-XSN2 ramp request_b ramp_bottom VSS sg13_hv_nmos w=0.3u l=0.45u $ switch only
-XSN1 ramp_bottom VBN VSS VSS sg13_lv_nmos w=1u l=4u $ copy of the NMOS bias unit, 25 nA
-XCR ramp VSS cap_cmim w=3u l=3u $ 14 fF, with the detector gates about 0.6 V/us
+* Filter the request into the ramp through 1.33 MOhm and 300 fF (400 ns).
+* The ramp is exponential, not a linear current-source ramp, so that the
+* truncation-error control keeps the time step near 40 ns while the ramp
+* crosses the detector thresholds, a few hundred ns after each clock edge.
+XRR request ramp VSS rhigh w=0.5u l=411u $ 1.33 MOhm, with XCR a 400 ns time constant
+XCR ramp VSS cap_cmim w=14u l=14u $ 300 fF, large against the detector gates
 
 * Detect the ramp at two thresholds. Phase 2 ends where the ramp rises past
 * the low one, and phase 1 starts where it reaches the high one, so the time
 * between them is the non-overlap.
-XLN phase2 ramp VSS VSS sg13_hv_nmos w=2u l=0.45u $ strong, trips near 0.45 V
-XLP phase2 ramp VDD VDD sg13_hv_pmos w=0.3u l=4u $ weak, sets the low threshold
-XHN phase1_b ramp VSS VSS sg13_hv_nmos w=0.3u l=8u $ weak, sets the high threshold
-XHP phase1_b ramp VDD VDD sg13_hv_pmos w=2u l=0.45u $ strong, trips near 0.7 V
+XLN phase2 ramp VSS VSS sg13_hv_nmos w=2u l=0.45u $ strong, trips near 0.49 V (0.48 to 0.45 V over the corners)
+XLP phase2 ramp VDD VDD sg13_hv_pmos w=0.3u l=2u $ weak, sets the low threshold and the slow edge of phase2
+XHN phase1_b ramp VSS VSS sg13_hv_nmos w=0.3u l=4u $ weak, sets the high threshold and the slow edge of phase1_b
+XHP phase1_b ramp VDD VDD sg13_hv_pmos w=2u l=0.45u $ strong, trips near 0.67 V (0.59 to 0.80 V over the corners)
+XCL phase2 VSS cap_cmim w=5.7u l=5.7u $ 50 fF, bounds the slew when the step is long
+XCH phase1_b VSS cap_cmim w=5.7u l=5.7u $ 50 fF, as XCL
 
-* sharpen both polarities of the detected phases
-XP2N phase2_b phase2 VSS VSS sg13_hv_nmos w=0.3u l=0.45u $ short, a few ns into two driver switches
-XP2P phase2_b phase2 VDD VDD sg13_hv_pmos w=0.3u l=0.45u $ short, a few ns into two driver switches
-XP2CN phase2_c phase2_b VSS VSS sg13_hv_nmos w=0.3u l=0.45u $ short, a few ns into two driver switches
-XP2CP phase2_c phase2_b VDD VDD sg13_hv_pmos w=0.3u l=0.45u $ short, a few ns into two driver switches
-XP1N phase1 phase1_b VSS VSS sg13_hv_nmos w=0.3u l=0.45u $ short, into a driver, a selector and an inverter
-XP1P phase1 phase1_b VDD VDD sg13_hv_pmos w=0.3u l=0.45u $ short, into a driver, a selector and an inverter
-XP1CN phase1_c phase1 VSS VSS sg13_hv_nmos w=0.3u l=0.45u $ short, a few ns into one driver
-XP1CP phase1_c phase1 VDD VDD sg13_hv_pmos w=0.3u l=0.45u $ short, a few ns into one driver
+* Sharpen both polarities of the detected phases in graded stages: about
+* 20 V/us, then about 120 V/us into the driver switches. The last stage of
+* each pair only makes the complement, unloaded, so that the NMOS and PMOS
+* gates of each chopper switch turn off within about 2 ns of each other and
+* their charge injection cancels (10 ns apart they kicked the floating Cin
+* plates and vg by 5 mV).
+XP2N phase2_b phase2 VSS VSS sg13_hv_nmos w=0.3u l=4u $ long, slow stage, about 1 uA
+XP2P phase2_b phase2 VDD VDD sg13_hv_pmos w=0.6u l=4u $ twice the NMOS width, balanced edges
+XCP2B phase2_b VSS cap_cmim w=5.7u l=5.7u $ 50 fF, about 20 V/us
+XP2CN phase2_c phase2_b VSS VSS sg13_hv_nmos w=0.3u l=1u $ medium stage, about 3 uA
+XP2CP phase2_c phase2_b VDD VDD sg13_hv_pmos w=0.6u l=1u $ twice the NMOS width, balanced edges
+XCP2C phase2_c VSS cap_cmim w=3.6u l=3.6u $ 20 fF, about 120 V/us into two drivers
+XP2DN phase2_d phase2_c VSS VSS sg13_hv_nmos w=0.3u l=1u $ complement of phase2_c within about 2 ns, no added load
+XP2DP phase2_d phase2_c VDD VDD sg13_hv_pmos w=0.6u l=1u $ as XP2CP
+XP1N phase1 phase1_b VSS VSS sg13_hv_nmos w=0.3u l=4u $ long, slow stage, about 1 uA
+XP1P phase1 phase1_b VDD VDD sg13_hv_pmos w=0.6u l=4u $ twice the NMOS width, balanced edges
+XCP1 phase1 VSS cap_cmim w=5.7u l=5.7u $ 50 fF, about 20 V/us
+XP1CN phase1_c phase1 VSS VSS sg13_hv_nmos w=0.3u l=1u $ medium stage, about 3 uA
+XP1CP phase1_c phase1 VDD VDD sg13_hv_pmos w=0.6u l=1u $ twice the NMOS width, balanced edges
+XCP1C phase1_c VSS cap_cmim w=3.6u l=3.6u $ 20 fF, about 120 V/us into a driver and an inverter
+XP1DN phase1_d phase1_c VSS VSS sg13_hv_nmos w=0.3u l=1u $ complement of phase1_c within about 2 ns, no added load
+XP1DP phase1_d phase1_c VDD VDD sg13_hv_pmos w=0.6u l=1u $ as XP1CP
 
 * open the input and feedback phase 1 while CALP
-XITN input1 CALPB phase1 VSS sg13_hv_nmos w=0.3u l=0.45u $ selector, passes phase 1 while CALP is low
-XITP input1 CALP phase1 VDD sg13_hv_pmos w=0.3u l=0.45u $ selector, passes phase 1 while CALP is low
+XITN input1 CALPB phase1_d VSS sg13_hv_nmos w=0.3u l=0.45u $ selector, passes phase 1 while CALP is low
+XITP input1 CALP phase1_d VDD sg13_hv_pmos w=0.3u l=0.45u $ selector, passes phase 1 while CALP is low
 XITL input1 CALP VSS VSS sg13_hv_nmos w=0.3u l=0.45u $ selector, holds phase 1 open while CALP
-XI1BN input1_b input1 VSS VSS sg13_hv_nmos w=0.3u l=0.45u $ short, a few ns into one driver
-XI1BP input1_b input1 VDD VDD sg13_hv_pmos w=0.3u l=0.45u $ short, a few ns into one driver
+XI1BN input1_b input1 VSS VSS sg13_hv_nmos w=0.3u l=1u $ complement of input1 within about 2 ns, no added load
+XI1BP input1_b input1 VDD VDD sg13_hv_pmos w=0.6u l=1u $ twice the NMOS width, balanced edges
 
 * drive the input and feedback phases
 XDI2BNS PI2B phase2_c di2b_n VSS sg13_hv_nmos w=0.3u l=0.45u $ switch, little gate-drain charge into the line
 XDI2BNL di2b_n VDD VSS VSS sg13_hv_nmos w=0.3u l=7.8u $ limiter, 20 to 50 ns into four switch gates
 XDI2BPS PI2B phase2_c di2b_p VDD sg13_hv_pmos w=0.3u l=0.45u $ switch, little gate-drain charge into the line
 XDI2BPL di2b_p VSS VDD VDD sg13_hv_pmos w=0.6u l=4.2u $ limiter, 20 to 50 ns into four switch gates
-XDI2NS PI2 phase2_b di2_n VSS sg13_hv_nmos w=0.3u l=0.45u $ switch, little gate-drain charge into the line
+XDI2NS PI2 phase2_d di2_n VSS sg13_hv_nmos w=0.3u l=0.45u $ switch, little gate-drain charge into the line
 XDI2NL di2_n VDD VSS VSS sg13_hv_nmos w=0.3u l=7.8u $ limiter, 20 to 50 ns into four switch gates
-XDI2PS PI2 phase2_b di2_p VDD sg13_hv_pmos w=0.3u l=0.45u $ switch, little gate-drain charge into the line
+XDI2PS PI2 phase2_d di2_p VDD sg13_hv_pmos w=0.3u l=0.45u $ switch, little gate-drain charge into the line
 XDI2PL di2_p VSS VDD VDD sg13_hv_pmos w=0.6u l=4.0u $ limiter, 20 to 50 ns into four switch gates
 XDI1NS PI1 input1_b di1_n VSS sg13_hv_nmos w=0.3u l=0.45u $ switch, little gate-drain charge into the line
 XDI1NL di1_n VDD VSS VSS sg13_hv_nmos w=0.3u l=7.8u $ limiter, 20 to 50 ns into four switch gates
@@ -77,17 +104,17 @@ XDO2BNS PO2B phase2_c do2b_n VSS sg13_hv_nmos w=0.3u l=0.45u $ switch, little ga
 XDO2BNL do2b_n VDD VSS VSS sg13_hv_nmos w=0.3u l=13.8u $ limiter, 20 to 50 ns into two switch gates
 XDO2BPS PO2B phase2_c do2b_p VDD sg13_hv_pmos w=0.3u l=0.45u $ switch, little gate-drain charge into the line
 XDO2BPL do2b_p VSS VDD VDD sg13_hv_pmos w=0.3u l=5.1u $ limiter, 20 to 50 ns into two switch gates
-XDO2NS PO2 phase2_b do2_n VSS sg13_hv_nmos w=0.3u l=0.45u $ switch, little gate-drain charge into the line
+XDO2NS PO2 phase2_d do2_n VSS sg13_hv_nmos w=0.3u l=0.45u $ switch, little gate-drain charge into the line
 XDO2NL do2_n VDD VSS VSS sg13_hv_nmos w=0.3u l=12u $ limiter, 20 to 50 ns into two switch gates
-XDO2PS PO2 phase2_b do2_p VDD sg13_hv_pmos w=0.3u l=0.45u $ switch, little gate-drain charge into the line
+XDO2PS PO2 phase2_d do2_p VDD sg13_hv_pmos w=0.3u l=0.45u $ switch, little gate-drain charge into the line
 XDO2PL do2_p VSS VDD VDD sg13_hv_pmos w=0.3u l=4.2u $ limiter, 20 to 50 ns into two switch gates
 XDO1NS PO1 phase1_c do1_n VSS sg13_hv_nmos w=0.3u l=0.45u $ switch, little gate-drain charge into the line
 XDO1NL do1_n VDD VSS VSS sg13_hv_nmos w=0.3u l=12u $ limiter, 20 to 50 ns into two switch gates
 XDO1PS PO1 phase1_c do1_p VDD sg13_hv_pmos w=0.3u l=0.45u $ switch, little gate-drain charge into the line
 XDO1PL do1_p VSS VDD VDD sg13_hv_pmos w=0.3u l=4.2u $ limiter, 20 to 50 ns into two switch gates
-XDO1BNS PO1B phase1 do1b_n VSS sg13_hv_nmos w=0.3u l=0.45u $ switch, little gate-drain charge into the line
+XDO1BNS PO1B phase1_d do1b_n VSS sg13_hv_nmos w=0.3u l=0.45u $ switch, little gate-drain charge into the line
 XDO1BNL do1b_n VDD VSS VSS sg13_hv_nmos w=0.3u l=13.8u $ limiter, 20 to 50 ns into two switch gates
-XDO1BPS PO1B phase1 do1b_p VDD sg13_hv_pmos w=0.3u l=0.45u $ switch, little gate-drain charge into the line
+XDO1BPS PO1B phase1_d do1b_p VDD sg13_hv_pmos w=0.3u l=0.45u $ switch, little gate-drain charge into the line
 XDO1BPL do1b_p VSS VDD VDD sg13_hv_pmos w=0.3u l=5.1u $ limiter, 20 to 50 ns into two switch gates
 
 * Hold the vg short at power-up until a bias unit has charged 1.5 pF past the
@@ -96,6 +123,7 @@ XPU power_ramp VBP VDD VDD sg13_lv_pmos w=1u l=4u $ copy of the PMOS bias unit, 
 XCPU power_ramp VSS cap_cmim w=31.6u l=31.6u $ 1.5 pF for about 30 us
 XPHN power_hold power_ramp VSS VSS sg13_hv_nmos w=0.3u l=4u $ long, little current on the slow ramp
 XPHP power_hold power_ramp VDD VDD sg13_hv_pmos w=0.3u l=1u $ long, little current on the slow ramp
+XCPH power_hold VSS cap_cmim w=11.5u l=11.5u $ 200 fF, bounds the slew of the release
 
 * release the vg short a few microseconds after CAL falls
 XVP1 short_top VBP VDD VDD sg13_lv_pmos w=1u l=4u $ copy of the PMOS bias unit, 25 nA
@@ -107,11 +135,22 @@ XCV short_ramp VSS cap_cmim w=11.5u l=11.5u $ 200 fF, 25 nA reach the threshold 
 * sharpen the slow ramp into CALV
 XD1N short_sense short_ramp VSS VSS sg13_hv_nmos w=0.3u l=4u $ long, little current on the slow ramp
 XD1P short_sense short_ramp VDD VDD sg13_hv_pmos w=0.3u l=1u $ long, little current on the slow ramp
-XD2N short_sense_b short_sense VSS VSS sg13_hv_nmos w=0.3u l=0.45u $ short, a few ns into one driver
-XD2P short_sense_b short_sense VDD VDD sg13_hv_pmos w=0.3u l=0.45u $ short, a few ns into one driver
-XDVNS CALV short_sense_b dv_n VSS sg13_hv_nmos w=0.3u l=0.45u $ switch, little gate-drain charge into the line
+XCD1 short_sense VSS cap_cmim w=11.5u l=11.5u $ 200 fF, below 1 V/us even when the step is long
+* As the phase ramp, an RC curve between the slow detector and the graded
+* stages keeps the step short while they switch.
+XDR short_sense short_rc VSS rhigh w=0.5u l=411u $ 1.33 MOhm, with XCDR a 400 ns time constant
+XCDR short_rc VDD cap_cmim w=14u l=14u $ 300 fF, to VDD so that short_rc rises with the supply, as short_sense does at power-up
+XD2N short_sense_b short_rc VSS VSS sg13_hv_nmos w=0.3u l=4u $ long, slow stage, about 1 uA
+XD2P short_sense_b short_rc VDD VDD sg13_hv_pmos w=0.6u l=4u $ twice the NMOS width, balanced edges
+XCD2 short_sense_b VSS cap_cmim w=5.7u l=5.7u $ 50 fF, about 20 V/us
+XD3N short_sense_c short_sense_b VSS VSS sg13_hv_nmos w=0.3u l=1u $ medium stage, about 3 uA
+XD3P short_sense_c short_sense_b VDD VDD sg13_hv_pmos w=0.6u l=1u $ twice the NMOS width, balanced edges
+XCD3 short_sense_c VSS cap_cmim w=3.6u l=3.6u $ 20 fF, about 120 V/us
+XD4N short_sense_d short_sense_c VSS VSS sg13_hv_nmos w=0.3u l=1u $ fast stage into one driver, no added load
+XD4P short_sense_d short_sense_c VDD VDD sg13_hv_pmos w=0.6u l=1u $ as XD3P
+XDVNS CALV short_sense_d dv_n VSS sg13_hv_nmos w=0.3u l=0.45u $ switch, little gate-drain charge into the line
 XDVNL dv_n VDD VSS VSS sg13_hv_nmos w=0.3u l=8.7u $ limiter, 20 to 50 ns into two small gates and the wire
-XDVPS CALV short_sense_b dv_p VDD sg13_hv_pmos w=0.3u l=0.45u $ switch, little gate-drain charge into the line
+XDVPS CALV short_sense_d dv_p VDD sg13_hv_pmos w=0.3u l=0.45u $ switch, little gate-drain charge into the line
 XDVPL dv_p VSS VDD VDD sg13_hv_pmos w=0.3u l=4.4u $ limiter, 20 to 50 ns into two small gates and the wire
 
 * release the plates a few microseconds after CALV falls
@@ -123,17 +162,24 @@ XCP plate_ramp VSS cap_cmim w=11.5u l=11.5u $ 200 fF, 25 nA reach the threshold 
 * sharpen the slow ramp into CALP and CALPB
 XE1N plate_sense plate_ramp VSS VSS sg13_hv_nmos w=0.3u l=4u $ long, little current on the slow ramp
 XE1P plate_sense plate_ramp VDD VDD sg13_hv_pmos w=0.3u l=1u $ long, little current on the slow ramp
-XE2N plate_sense_b plate_sense VSS VSS sg13_hv_nmos w=0.3u l=0.45u $ short, a few ns into a driver and an inverter
-XE2P plate_sense_b plate_sense VDD VDD sg13_hv_pmos w=0.3u l=0.45u $ short, a few ns into a driver and an inverter
-XE3N plate_sense_c plate_sense_b VSS VSS sg13_hv_nmos w=0.3u l=0.45u $ short, a few ns into one driver
-XE3P plate_sense_c plate_sense_b VDD VDD sg13_hv_pmos w=0.3u l=0.45u $ short, a few ns into one driver
+XCE1 plate_sense VSS cap_cmim w=11.5u l=11.5u $ 200 fF, below 1 V/us even when the step is long
+XER plate_sense plate_rc VSS rhigh w=0.5u l=411u $ 1.33 MOhm, with XCER a 400 ns time constant, as XDR
+XCER plate_rc VDD cap_cmim w=14u l=14u $ 300 fF, to VDD so that plate_rc rises with the supply, as plate_sense does at power-up
+XE2N plate_sense_b plate_rc VSS VSS sg13_hv_nmos w=0.3u l=4u $ long, slow stage, about 1 uA
+XE2P plate_sense_b plate_rc VDD VDD sg13_hv_pmos w=0.6u l=4u $ twice the NMOS width, balanced edges
+XCE2 plate_sense_b VSS cap_cmim w=5.7u l=5.7u $ 50 fF, about 20 V/us
+XE3N plate_sense_c plate_sense_b VSS VSS sg13_hv_nmos w=0.3u l=1u $ medium stage, about 3 uA
+XE3P plate_sense_c plate_sense_b VDD VDD sg13_hv_pmos w=0.6u l=1u $ twice the NMOS width, balanced edges
+XCE3 plate_sense_c VSS cap_cmim w=3.6u l=3.6u $ 20 fF, about 120 V/us into a driver and an inverter
+XE4N plate_sense_d plate_sense_c VSS VSS sg13_hv_nmos w=0.3u l=1u $ complement of plate_sense_c within about 2 ns, no added load
+XE4P plate_sense_d plate_sense_c VDD VDD sg13_hv_pmos w=0.6u l=1u $ as XE3P
 XDPBNS CALPB plate_sense_c dpb_n VSS sg13_hv_nmos w=0.3u l=0.45u $ switch, little gate-drain charge into the line
-XDPBNL dpb_n VDD VSS VSS sg13_hv_nmos w=0.3u l=7.6u $ limiter, 20 to 50 ns into four switch gates and two selectors
+XDPBNL dpb_n VDD VSS VSS sg13_hv_nmos w=0.3u l=7.1u $ limiter, 20 to 50 ns into four switch gates and two selectors
 XDPBPS CALPB plate_sense_c dpb_p VDD sg13_hv_pmos w=0.3u l=0.45u $ switch, little gate-drain charge into the line
-XDPBPL dpb_p VSS VDD VDD sg13_hv_pmos w=0.6u l=3.95u $ limiter, 20 to 50 ns into four switch gates and two selectors
-XDPNS CALP plate_sense_b dp_n VSS sg13_hv_nmos w=0.3u l=0.45u $ switch, little gate-drain charge into the line
+XDPBPL dpb_p VSS VDD VDD sg13_hv_pmos w=0.6u l=3.7u $ limiter, 20 to 50 ns into four switch gates and two selectors
+XDPNS CALP plate_sense_d dp_n VSS sg13_hv_nmos w=0.3u l=0.45u $ switch, little gate-drain charge into the line
 XDPNL dp_n VDD VSS VSS sg13_hv_nmos w=0.3u l=7.1u $ limiter, 20 to 50 ns into four switch gates and two selectors
-XDPPS CALP plate_sense_b dp_p VDD sg13_hv_pmos w=0.3u l=0.45u $ switch, little gate-drain charge into the line
+XDPPS CALP plate_sense_d dp_p VDD sg13_hv_pmos w=0.3u l=0.45u $ switch, little gate-drain charge into the line
 XDPPL dp_p VSS VDD VDD sg13_hv_pmos w=0.6u l=3.6u $ limiter, 20 to 50 ns into four switch gates and two selectors
 
 * Equalize while CAL and CLK are high, or while CALV outlasts CAL. CALV is
@@ -142,8 +188,8 @@ XEKN equal CAL CLK VSS sg13_hv_nmos w=0.3u l=0.45u $ selector, passes CLK during
 XEKP equal CALB CLK VDD sg13_hv_pmos w=0.3u l=0.45u $ selector, passes CLK during CAL
 XEVN equal CALB CALV VSS sg13_hv_nmos w=0.3u l=0.45u $ selector, passes CALV outside CAL
 XEVP equal CAL CALV VDD sg13_hv_pmos w=0.3u l=0.45u $ selector, passes CALV outside CAL
-XEBN equal_b equal VSS VSS sg13_hv_nmos w=0.3u l=0.45u $ short, a few ns into one driver
-XEBP equal_b equal VDD VDD sg13_hv_pmos w=0.3u l=0.45u $ short, a few ns into one driver
+XEBN equal_b equal VSS VSS sg13_hv_nmos w=0.3u l=1u $ complement of equal within about 2 ns, no added load, as XP2DN
+XEBP equal_b equal VDD VDD sg13_hv_pmos w=0.6u l=1u $ twice the NMOS width, balanced edges
 
 * drive the equalizer gates
 XDCNS CRST equal_b dc_n VSS sg13_hv_nmos w=0.3u l=0.45u $ switch, little gate-drain charge into the line
@@ -157,9 +203,6 @@ XDCBPL dcb_p VSS VDD VDD sg13_hv_pmos w=0.3u l=5.5u $ limiter, 20 to 50 ns into 
 
 * estimated wire loads
 CWRQ request VSS 1f
-CWRB request_b VSS 1f
-CWRT ramp_top VSS 0.5f
-CWRO ramp_bottom VSS 0.5f
 CWR ramp VSS 1f
 CWP2 phase2 VSS 2f
 CWP2B phase2_b VSS 2f
@@ -180,6 +223,13 @@ CWPLR plate_ramp VSS 1f
 CWPS plate_sense VSS 1f
 CWPB plate_sense_b VSS 1f
 CWPC plate_sense_c VSS 1f
+CWPD plate_sense_d VSS 1f
+CWSC short_sense_c VSS 1f
+CWSD short_sense_d VSS 1f
+CWSRC short_rc VSS 1f
+CWPRC plate_rc VSS 1f
+CWP2D phase2_d VSS 2f
+CWP1D phase1_d VSS 2f
 CWEQ equal VSS 1f
 CWEB equal_b VSS 1f
 .ends chopper_clock

@@ -25,7 +25,7 @@ def write(path, columns):
     path.write_text(text)
 
 
-def tran_case(spikes, cal=(1e-3, 2e-3), cal_error=0.3, vcmo=0.6):
+def tran_case(spikes, cal=(0.2e-3, 0.4e-3), cal_error=0.3, vcmo=0.6):
     """Outputs at 100 mV differential, common mode off VCMO by each spike (time, volts)"""
     time = [k * 1e-6 for k in range(5001)]
     outp, outn, ref, calv = [], [], [], []
@@ -64,6 +64,9 @@ CASES = {
                         ("cm_error_mv", 35.0, 0.5)),
     "cm_larger_last": (TRAN_POST, "outputs.txt", tran_case([(0.5e-3, 0.020), (3e-3, 0.035)]), {},
                        ("cm_error_mv", 35.0, 0.5)),
+    "cm_before_cal_left_out": (TRAN_POST, "outputs.txt", tran_case([(0.1e-3, 0.080), (3e-3, 0.020)]), {},
+                               ("cm_error_mv", 20.0, 0.5)),
+    "cm_cal_never_rises": (TRAN_POST, "outputs.txt", tran_case([(3e-3, 0.020)], cal=(6e-3, 7e-3)), {}, FAILED),
     "cm_vcmo_moves": (TRAN_POST, "outputs.txt", tran_case([], vcmo=0.55), {}, ("cm_error_mv", 0.0, 0.01)),
     "cm_no_vdd": (TRAN_POST, "outputs.txt", tran_case([]), {"SIGNOFF_VDD": None}, FAILED),
     "cm_no_file": (TRAN_POST, "outputs.txt", None, {}, FAILED),

@@ -51,12 +51,22 @@ def read_columns(path, names):
 
 
 def cm_error_mv(columns, vdd):
-    """Largest output common-mode error against VCMO while CAL is low, in mV"""
+    """Largest output common-mode error against VCMO while CAL is low, from the first rise of CAL on, in mV
+
+    The time before calibration starts is left out: the transient testbench
+    starts from an operating point in which d_cosim's outputs are still low,
+    so every slice is disabled, and its first few hundred microseconds show
+    that start, not the amplifier. Power-up is the startup testbench's.
+    """
+    threshold = 0.5 * vdd
+    first = next((k for k, cal in enumerate(columns["cal"]) if cal >= threshold), None)
+    if first is None:
+        raise ValueError("CAL never rises, so calibration never starts")
     errors = [abs(0.5 * (p + n) - ref)
-              for p, n, ref, cal in zip(columns["outp"], columns["outn"], columns["vcmo"], columns["cal"])
-              if cal < 0.5 * vdd]
+              for p, n, ref, cal in list(zip(columns["outp"], columns["outn"], columns["vcmo"], columns["cal"]))[first:]
+              if cal < threshold]
     if not errors:
-        raise ValueError("no sample with CAL low")
+        raise ValueError("no sample with CAL low after calibration starts")
     return 1e3 * max(errors)
 
 
