@@ -282,6 +282,17 @@ that it had at the release, and the pseudoresistors need about 0.1 s to remove
 it. A longer hold (4.5 pF instead of 1.5 pF) was tried earlier and stopped the
 transient at its release. This is open.
 
+With the paced clock the startup testbench runs at every corner (ss_cold
+settles in 289.6 us), but at tt and ff_hot o1's common mode is never within
+10 mV of its idle value: during each non-overlap, while the input chopper
+leaves the Cin plates floating and the output chopper leaves o1 unloaded,
+the plates and vg drift down by about 8 mV and o1 rises by up to 70 mV, and
+the idle o1 level sits about 70 mV above the old clock's. The kick at the
+start of each non-overlap shrank from 5.6 to 2.8 mV when the complementary
+gates were aligned (see the transient stops above), but the drift is not
+explained yet. At first the bias lines VCN and VCP moved 12 mV with it;
+1 pF on each now holds them within 3 mV. This is open.
+
 Gain window lost at the end of the run
 --------------------------------------
 

@@ -22,7 +22,7 @@
 * have no voltage limiting, so a Newton step on a fast node in such a step
 * flies past the rails; a few such steps in a chain reached megavolts, the
 * models returned NaN and the transient stopped. So every chain of stages
-* starts from an RC curve of about 400 ns (the phase ramp itself, and a
+* starts from an RC curve of a few hundred ns (the phase ramp itself, and a
 * filter after the detector of each slow release ramp), whose curvature
 * makes the truncation-error control hold the step near 40 ns while the
 * stages switch; the detectors of slow ramps carry 200 fF, and after the RC
@@ -34,11 +34,14 @@ XRQN request CALPB CLK VSS sg13_hv_nmos w=0.3u l=0.45u $ selector, passes CLK wh
 XRQP request CALP CLK VDD sg13_hv_pmos w=0.3u l=0.45u $ selector, passes CLK while CALP is low
 XRQH request CALPB VDD VDD sg13_hv_pmos w=0.3u l=0.45u $ selector, holds the request high while CALP
 
-* Filter the request into the ramp through 1.33 MOhm and 300 fF (400 ns).
-* The ramp is exponential, not a linear current-source ramp, so that the
-* truncation-error control keeps the time step near 40 ns while the ramp
-* crosses the detector thresholds, a few hundred ns after each clock edge.
-XRR request ramp VSS rhigh w=0.5u l=411u $ 1.33 MOhm, with XCR a 400 ns time constant
+* Filter the request into the ramp through an always-on transmission gate
+* of long devices (about 1 MOhm) and 300 fF. The ramp is an RC curve, not a
+* linear current-source ramp, so that the truncation-error control keeps the
+* time step near 40 ns while the ramp crosses the detector thresholds, a few
+* hundred ns after each clock edge. A poly resistor was tried first; its
+* model stopped the operating points at ss_cold.
+XRRN request VDD ramp VSS sg13_hv_nmos w=0.3u l=8u $ always on, the resistor near VSS, 0.45 V in about 190 ns at tt
+XRRP request VSS ramp VDD sg13_hv_pmos w=0.3u l=3u $ always on, the resistor near VDD
 XCR ramp VSS cap_cmim w=14u l=14u $ 300 fF, large against the detector gates
 
 * Detect the ramp at two thresholds. Phase 2 ends where the ramp rises past
@@ -138,7 +141,8 @@ XD1P short_sense short_ramp VDD VDD sg13_hv_pmos w=0.3u l=1u $ long, little curr
 XCD1 short_sense VSS cap_cmim w=11.5u l=11.5u $ 200 fF, below 1 V/us even when the step is long
 * As the phase ramp, an RC curve between the slow detector and the graded
 * stages keeps the step short while they switch.
-XDR short_sense short_rc VSS rhigh w=0.5u l=411u $ 1.33 MOhm, with XCDR a 400 ns time constant
+XDRN short_sense VDD short_rc VSS sg13_hv_nmos w=0.3u l=8u $ always on, as XRRN
+XDRP short_sense VSS short_rc VDD sg13_hv_pmos w=0.3u l=3u $ always on, as XRRP
 XCDR short_rc VDD cap_cmim w=14u l=14u $ 300 fF, to VDD so that short_rc rises with the supply, as short_sense does at power-up
 XD2N short_sense_b short_rc VSS VSS sg13_hv_nmos w=0.3u l=4u $ long, slow stage, about 1 uA
 XD2P short_sense_b short_rc VDD VDD sg13_hv_pmos w=0.6u l=4u $ twice the NMOS width, balanced edges
@@ -163,7 +167,8 @@ XCP plate_ramp VSS cap_cmim w=11.5u l=11.5u $ 200 fF, 25 nA reach the threshold 
 XE1N plate_sense plate_ramp VSS VSS sg13_hv_nmos w=0.3u l=4u $ long, little current on the slow ramp
 XE1P plate_sense plate_ramp VDD VDD sg13_hv_pmos w=0.3u l=1u $ long, little current on the slow ramp
 XCE1 plate_sense VSS cap_cmim w=11.5u l=11.5u $ 200 fF, below 1 V/us even when the step is long
-XER plate_sense plate_rc VSS rhigh w=0.5u l=411u $ 1.33 MOhm, with XCER a 400 ns time constant, as XDR
+XERN plate_sense VDD plate_rc VSS sg13_hv_nmos w=0.3u l=8u $ always on, as XRRN
+XERP plate_sense VSS plate_rc VDD sg13_hv_pmos w=0.3u l=3u $ always on, as XRRP
 XCER plate_rc VDD cap_cmim w=14u l=14u $ 300 fF, to VDD so that plate_rc rises with the supply, as plate_sense does at power-up
 XE2N plate_sense_b plate_rc VSS VSS sg13_hv_nmos w=0.3u l=4u $ long, slow stage, about 1 uA
 XE2P plate_sense_b plate_rc VDD VDD sg13_hv_pmos w=0.6u l=4u $ twice the NMOS width, balanced edges
