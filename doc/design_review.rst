@@ -152,20 +152,25 @@ list (``signoff/pending``).
        inner nodes had the names of its outer ones).
      - tran row cm_error; op and noise without .nodeset
      - op, ac and noise without start values or shunts at every corner,
-       once the clock logic had no floating stack node; the transient
-       amplifies after DONE but stops a few microseconds after CAL falls
-       or after a clock edge (pending)
+       once the clock logic had no floating stack node; the 20 ms transient
+       runs to its end at tt with 40.01 dB and the output common mode within
+       44 mV of VCMO from the start of calibration on (sign-off run of
+       f0a5105, schematic)
    * - DR14
      - critical
      - The transient cost about 440 CPU-s per simulated ms and stopped at
        8.0 ms.
-     - Default chgtol and abstol with xtrtol=7, and a chopper clock of 104
-       thick-oxide devices whose lines are driven by current-starved
-       inverters: 20 to 50 ns edges at every corner, 200 to 585 ns of
-       non-overlap, no line more than 30 mV past its rails.
+     - Default chgtol and abstol with xtrtol=7, and a chopper clock of 114
+       MOSFETs (111 thick-oxide) whose lines are driven by current-starved
+       inverters and whose stage chains start from RC curves, so that the
+       step stays short where they switch: 20.1 to 48.8 ns edges over tt,
+       ss_cold and ff_hot, 148 to 336 ns of non-overlap, no line more than
+       31 mV past its rails (clock block bench, runs outside CI). The
+       testbenches list every CLK corner in a PWL.
      - CPU time of each bench in the README
-     - about 23 CPU-s per simulated ms at tt up to the stop at 1.8 ms; no
-       run reaches 20 ms with the transistor clock (pending)
+     - the 20 ms tran runs to its end at tt (sign-off run of f0a5105) at
+       32.3 CPU-s per simulated ms against 30 (single run outside CI;
+       pending)
    * - DR15
      - major
      - The calibration-configuration operating point had no solution inside
@@ -185,8 +190,10 @@ list (``signoff/pending``).
    * - DR17
      - minor
      - The transient supply was fed through 1 mOhm.
-     - 10 Ohm with 100 pF and 1 nF of decoupling was tried with both new
-       clocks and stopped at the first clock edges.
+     - 10 Ohm with 100 pF and 1 nF of decoupling was tried with the first
+       two new clocks and stopped at the first clock edges. With the paced
+       clock the tran at tt runs with 10 Ohm, but startup at ss_cold stops
+       at 54 us (runs outside CI).
      - tran and startup
      - open, 1 mOhm kept (pending)
    * - DR18
@@ -223,10 +230,11 @@ list (``signoff/pending``).
        about 30 us after the supply and releases them in the calibration's
        order.
      - startup from a 10 us supply ramp
-     - the release order works (CALV 32.8 us after the supply and CALP
-       5 us later at tt in the clock block bench), but startup settles in
-       260.8 us at tt against 250 us, because vg keeps the offset it had at
-       the release (pending)
+     - the release order works (CALV 39.3 us after the supply and CALP
+       7.8 us later at tt in the clock block bench, run outside CI), but
+       startup has no figure at tt and ff_hot, because o1's common mode
+       moves by about 27 mV in each non-overlap, and settles in 289.5 us at
+       ss_cold (sign-off run of f0a5105; pending)
    * - DR22
      - major
      - A group with no offset leaves CMP undefined.
