@@ -23,9 +23,7 @@ RSUP vsup vdd 1m
 IBIAS ibias 0 PWL(0 0 1u 0 {1u + tramp} 100n)
 
 * logic inputs through 1 kOhm with 10 ns edges, clock after the ramp
-* The clock is a PWL that lists every corner of every period, because
-* ngspice's periodic PULSE loses the end of some rising edges as
-* breakpoints, and the step after such an edge spans the whole edge.
+* CLK from the listed PWL, first rising edge at 20 us
 .param tclk0=20u
 .include $ROOT/bench/lib/clock_pwl.inc
 RCLK clks clk 1k
@@ -47,10 +45,7 @@ CLN outn 0 4.5p
 * start of calibration
 .meas tran cal_start when v(xdut.cal)={vdd / 2} rise=1
 
-* The step is limited to 1 us, because the clock's release chains switch
-* between breakpoints and converge only in steps of about 1 us or less (at
-* ss_cold a 2 us step over the power-up release stopped the run).
-.tran 1u {tstop} 0 1u uic
+.tran 1u {tstop} 0 2u uic
 
 .control
 set num_threads=1

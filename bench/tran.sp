@@ -12,16 +12,15 @@ almslice tran: 2 mV at 100 Hz for 20 ms after power-up calibration
 .param trst=120u tw0=10m tw1=20m tstop=20m
 
 * supply and bias
-* The supply is fed through 1 mOhm, because with 10 Ohm and 100 pF or 1 nF of
-* decoupling ngspice stops with a timestep too small at the first phase edges.
+* The supply is fed through 1 mOhm, as in the startup testbench, which with
+* 10 Ohm and 100 pF of decoupling stops with a timestep too small at ss_cold
+* near the power-up release; this deck ran 4 ms at tt with 10 Ohm.
 VSUP vsup 0 {vdd}
 RSUP vsup vdd 1m
 IBIAS ibias 0 100n
 
 * logic inputs through 1 kOhm with 10 ns edges
-* The clock is a PWL that lists every corner of every period, because
-* ngspice's periodic PULSE loses the end of some rising edges as
-* breakpoints, and the step after such an edge spans the whole edge.
+* CLK from the listed PWL, first rising edge at 0
 .param tclk0=0
 .include $ROOT/bench/lib/clock_pwl.inc
 RCLK clks clk 1k

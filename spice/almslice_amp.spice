@@ -11,7 +11,7 @@
 
 * bias and clock phases
 xbias IBIAS vbn vbp vcmi vcn vcp vb2 vcmo vrb VDD VSS bias
-xclock CLK CAL CALB vbn vbp pi1 pi1b pi2 pi2b po1 po1b po2 po2b crst crstb
+xclock CLK CAL CALB vbp pi1 pi1b pi2 pi2b po1 po1b po2 po2b crst crstb
 + calv calp calpb VDD VSS chopper_clock
 
 * input chopper and gain capacitors

@@ -1,5 +1,5 @@
 * chopper clock
-.subckt chopper_clock CLK CAL CALB VBN VBP PI1 PI1B PI2 PI2B PO1 PO1B PO2 PO2B CRST CRSTB
+.subckt chopper_clock CLK CAL CALB VBP PI1 PI1B PI2 PI2B PO1 PO1B PO2 PO2B CRST CRSTB
 + CALV CALP CALPB VDD VSS
 
 * Every gate is thick oxide, because a thin-oxide gate held at the supply

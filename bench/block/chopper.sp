@@ -32,16 +32,14 @@ VLL mid ll 0
 XC3 ah ah lh lh off on off on vdd 0 chopper
 XC4 al al ll ll off on off on vdd 0 chopper
 
-* bias diodes and the clock block for the charge injection run
-IBN 0 vbn 25n
-XBN vbn vbn 0 0 sg13_lv_nmos w=1u l=4u
+* bias diode and the clock block for the charge injection run
 IBP vbp 0 25n
 XBP vbp vbp vdd vdd sg13_lv_pmos w=1u l=4u
 VCLK clk_src 0 pulse(0 {vdd} 60u 10n 10n {50u-10n} 100u)
 RCLK clk_src clk 1k
 RCAL off cal 1k
 RCALB on calb 1k
-XCLOCK clk cal calb vbn vbp q1 q1b q2 q2b r1 r1b r2 r2b crst crstb
+XCLOCK clk cal calb vbp q1 q1b q2 q2b r1 r1b r2 r2b crst crstb
 + calv calp calpb vdd 0 chopper_clock
 
 * input chopper into Cin, feedback chopper into Cfb, output chopper into stage 2

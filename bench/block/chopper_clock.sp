@@ -8,13 +8,11 @@ chopper clock edges, non-overlap, hold, equalize and release order
 .param calwidth={2*period}
 .param ramp=10u
 
-* supply ramp from zero and bias diodes
+* supply ramp from zero and the PMOS bias diode
 VDD vdd_src 0 pwl(0 0 {ramp} {vdd})
 RDD vdd_src vdd 10
 CDD vdd 0 100p
 VMEAS vdd vdd_clock 0
-IBN 0 vbn 25n
-XBN vbn vbn 0 0 sg13_lv_nmos w=1u l=4u
 IBP vbp 0 25n
 XBP vbp vbp vdd vdd sg13_lv_pmos w=1u l=4u
 
@@ -27,7 +25,7 @@ VCALB calb_src 0 pwl(0 0 {ramp} {vdd} {calstart} {vdd} {calstart+10n} 0
 + {calstart+calwidth} 0 {calstart+calwidth+10n} {vdd})
 RCALB calb_src calb 1k
 
-XCC clk cal calb vbn vbp pi1 pi1b pi2 pi2b po1 po1b po2 po2b crst crstb
+XCC clk cal calb vbp pi1 pi1b pi2 pi2b po1 po1b po2 po2b crst crstb
 + calv calp calpb vdd_clock 0 chopper_clock
 
 * input chopper into Cin
