@@ -294,7 +294,7 @@ it. A longer hold (4.5 pF instead of 1.5 pF) was tried earlier and stopped the
 transient at its release. This is open.
 
 With the paced clock the startup testbench runs at every corner (ss_cold
-settles in 289.6 us), but at tt and ff_hot o1's common mode is never within
+settles in 288.6 us, sign-off run of fe43bf7), but at tt and ff_hot o1's common mode is never within
 10 mV of its idle value: during each non-overlap, while the input chopper
 leaves the Cin plates floating and the output chopper leaves o1 unloaded,
 the plates and vg drift down by about 8 mV and o1 rises by up to 70 mV, and

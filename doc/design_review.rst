@@ -155,7 +155,7 @@ list (``signoff/pending``).
        once the clock logic had no floating stack node; the 20 ms transient
        runs to its end at tt with 40.01 dB and the output common mode within
        44 mV of VCMO from the start of calibration on (sign-off run of
-       f0a5105, schematic)
+       fe43bf7, schematic)
    * - DR14
      - critical
      - The transient cost about 440 CPU-s per simulated ms and stopped at
@@ -168,7 +168,7 @@ list (``signoff/pending``).
        31 mV past its rails (clock block bench, runs outside CI). The
        testbenches list every CLK corner in a PWL.
      - CPU time of each bench in the README
-     - the 20 ms tran runs to its end at tt (sign-off run of f0a5105) at
+     - the 20 ms tran runs to its end at tt (sign-off run of fe43bf7) at
        32.3 CPU-s per simulated ms against 30 (single run outside CI;
        pending)
    * - DR15
@@ -233,8 +233,8 @@ list (``signoff/pending``).
      - the release order works (CALV 39.3 us after the supply and CALP
        7.8 us later at tt in the clock block bench, run outside CI), but
        startup has no figure at tt and ff_hot, because o1's common mode
-       moves by about 27 mV in each non-overlap, and settles in 289.5 us at
-       ss_cold (sign-off run of f0a5105; pending)
+       moves by about 27 mV in each non-overlap, and settles in 288.6 us at
+       ss_cold (sign-off run of fe43bf7; pending)
    * - DR22
      - major
      - A group with no offset leaves CMP undefined.
