@@ -17,11 +17,20 @@ XLB db db top VDD sg13_lv_pmos w=1u l=2u         $ matched to XLA
 XKA da db top VDD sg13_lv_pmos w=1.2u l=2u       $ cross load, sets the hysteresis
 XKB db da top VDD sg13_lv_pmos w=1.2u l=2u       $ matched to XKA
 
+* Pace the decision, as the clock paces its chains. The latch regenerates
+* with about 1 us on 100 fF, so the time step is already short when it flips.
+* With only its own few femtofarads it flipped inside one step of several
+* microseconds, and the kit's models, which have no voltage limiting, threw
+* Newton past the rails and stopped the transient.
+XCA da VSS cap_cmim w=8.2u l=8.2u                 $ 100 fF
+XCB db VSS cap_cmim w=8.2u l=8.2u                 $ matched to XCA
+
 * rail-to-rail output stage
 XOA oa da top VDD sg13_lv_pmos w=1u l=2u         $ copies the current of XLA
 XOB ob db top VDD sg13_lv_pmos w=1u l=2u         $ copies the current of XLB
 XMB ob ob VSS VSS sg13_lv_nmos w=1u l=2u         $ mirror master
 XMA oa ob VSS VSS sg13_lv_nmos w=1u l=2u         $ oa rises when INP is above INN
+XCO oa VSS cap_cmim w=8.2u l=8.2u                 $ 100 fF, about 0.25 V/us from the mirror current
 
 * Cut the load supply too, because the parked output would otherwise draw
 * current through the output stage.
@@ -38,6 +47,10 @@ XI1N oi oa VSS VSS sg13_lv_nmos w=0.3u l=0.13u   $ short, its higher threshold k
 XI1P oi oa VDD VDD sg13_lv_pmos w=0.3u l=1u      $ long, limits the crowbar current of the slow edge
 XI2N OUT oi VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ minimum
 XI2P OUT oi VDD VDD sg13_lv_pmos w=0.6u l=0.13u  $ twice the NMOS
+
+* grade the output slews
+XCI oi VSS cap_cmim w=8.2u l=8.2u                 $ 100 fF, a few V/us
+XCQ OUT VSS cap_cmim w=5.7u l=5.7u                $ 50 fF, a few tens of V/us into the logic
 
 * estimated wire loads
 Cw1 da VSS 2f

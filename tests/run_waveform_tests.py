@@ -12,6 +12,7 @@ CASES_DIR = ROOT / "tests" / "cases"
 RUN_DIR = ROOT / "build" / "tests" / "waveforms"
 TRAN_POST = ROOT / "bench" / "lib" / "tran_post.py"
 STARTUP_POST = ROOT / "bench" / "lib" / "startup_post.py"
+MC_CAL_POST = ROOT / "bench" / "lib" / "mc_cal_post.py"
 FAILED = "failed"
 VDD = 1.2
 
@@ -56,6 +57,51 @@ def startup_case(settles, rise=400e-6):
     return columns
 
 
+# Calibration of eight slices with these offsets in uV: the decisions are
+# those of a correct comparator, with CMP high for a positive group offset,
+# and the flip bits those that the controller sets after them. Slice 4 and
+# the last quad lie below the 100 uV that counts a decision.
+MC_OFFSETS = (1500, -800, 300, -2000, 50, 900, -1600, 400)
+MC_CMP = (1, 0, 1, 0, 0, 1, 0, 1, 1, 0, 0, 1, 0, 0)
+MC_FLIPS = ((), (), (), (), (), (4,), (4, 5), (4, 5, 6), (4, 5, 6, 7), (4, 5, 6, 7), (4, 5, 6, 7),
+            (6, 7), (), (0, 1, 2, 3), (0, 1, 2, 3))
+
+
+def mc_cal_case(uncal=8e-3, cal=2e-3, cmp=MC_CMP, end=4.302e-3, offsets=MC_OFFSETS, cycles=14):
+    """Idle chopping with a triangle of uncal volts peak to peak, calibration from 1.6 ms, then cal volts
+
+    The first idle millisecond carries 20 mV, outside the uncalibrated window.
+    RST_N rises at 1.32 ms, so that window runs from 1.0 to 1.3 ms.
+    """
+    period, step = 1e-4, 0.5e-6
+    cal_start, cal_end = 1.6e-3, 1.6e-3 + cycles * period
+    time = [k * step for k in range(int(round(end / step)) + 1)]
+    outp, outn, clk, rst_n, calv, cmpv = [], [], [], [], [], []
+    flips = {k: [] for k in range(8)}
+    for t in time:
+        phase = (t % period) / period
+        triangle = 2 * phase if phase < 0.5 else 2 - 2 * phase
+        height = 20e-3 if t < 1e-3 else uncal if t < cal_start else cal if t >= cal_end else 0.0
+        outp.append(0.6 + 0.5 * height * triangle)
+        outn.append(0.6 - 0.5 * height * triangle)
+        clk.append(VDD if phase < 0.5 else 0.0)
+        rst_n.append(VDD if t >= 1.32e-3 else 0.0)
+        inside = cal_start <= t < cal_end
+        calv.append(VDD if cal_start + 1e-6 <= t < cal_end + 1e-6 else 0.0)
+        cycle = min(int((t - cal_start) // period), cycles) if t >= cal_start else 0
+        held = (cmp[cycle] if phase >= 0.5 else cmp[cycle - 1] if cycle > 0 else 0) if inside else 0
+        cmpv.append(VDD * held if inside else 0.0)
+        bits = MC_FLIPS[cycle] if t >= cal_start + 1e-6 else ()
+        for k in range(8):
+            flips[k].append(VDD if k in bits else 0.0)
+    outputs = {"time": time, "outp": outp, "outn": outn, "vcmo": [0.6] * len(time), "cal": calv,
+               "done": [VDD if t >= cal_end else 0.0 for t in time]}
+    decisions = {"time": time, "clk": clk, "rst_n": rst_n, "cal": calv, "cmp": cmpv}
+    decisions.update({f"flp{k}": flips[k] for k in range(8)})
+    log = "".join(f"slice_offset_{k}_uv = {value}\n" for k, value in enumerate(offsets))
+    return {"outputs.txt": outputs, "decisions.txt": decisions, "run.log": log}
+
+
 # name: (post script, data file, columns or a committed case, environment, expected figure)
 CASES = {
     "cm_spike_30": (TRAN_POST, "outputs.txt", tran_case([(3e-3, 0.030)]), {}, ("cm_error_mv", 30.0, 0.5)),
@@ -90,6 +136,23 @@ CASES = {
     "settle_no_file": (STARTUP_POST, "startup.txt", None, {}, FAILED),
     "settle_garbled": (STARTUP_POST, "startup.txt", "garbled_outputs.txt", {}, FAILED),
     "settle_columns_missing": (STARTUP_POST, "startup.txt", "outputs_without_vcmo.txt", {}, FAILED),
+    "mc_known": (MC_CAL_POST, None, mc_cal_case(), {},
+                 [("ripple_uncal_mv", 8.0, 0.05), ("ripple_cal_mv", 2.0, 0.05), ("offset_uncal_uv", -156.25, 0.01),
+                  ("offset_cal_uv", 93.75, 0.01), ("decisions_counted", 12, 0), ("decisions_wrong", 0, 0),
+                  ("cmp_cycle_1", 1, 0), ("cmp_cycle_2", 0, 0), ("cmp_cycle_14", 0, 0)]),
+    "mc_ripple_larger_after": (MC_CAL_POST, None, mc_cal_case(uncal=3e-3, cal=6e-3), {},
+                               [("ripple_uncal_mv", 3.0, 0.05), ("ripple_cal_mv", 6.0, 0.05)]),
+    "mc_one_wrong": (MC_CAL_POST, None, mc_cal_case(cmp=(1, 0, 0) + MC_CMP[3:]), {},
+                     [("decisions_wrong", 1, 0), ("cmp_cycle_3", 0, 0)]),
+    "mc_wrong_below_floor": (MC_CAL_POST, None, mc_cal_case(cmp=MC_CMP[:4] + (1,) + MC_CMP[5:]), {},
+                             [("decisions_wrong", 0, 0), ("cmp_cycle_5", 1, 0)]),
+    "mc_sign_swapped": (MC_CAL_POST, None, mc_cal_case(cmp=tuple(1 - value for value in MC_CMP)), {},
+                        [("decisions_wrong", 12, 0)]),
+    "mc_thirteen_cycles": (MC_CAL_POST, None, mc_cal_case(cycles=13), {}, FAILED),
+    "mc_window_early": (MC_CAL_POST, None, mc_cal_case(end=4.2e-3), {}, FAILED),
+    "mc_offset_missing": (MC_CAL_POST, None, mc_cal_case(offsets=MC_OFFSETS[:7]), {}, FAILED),
+    "mc_no_decisions": (MC_CAL_POST, None, {"outputs.txt": mc_cal_case()["outputs.txt"]}, {}, FAILED),
+    "mc_garbled": (MC_CAL_POST, None, dict(mc_cal_case(), **{"decisions.txt": "garbled_outputs.txt"}), {}, FAILED),
 }
 
 
@@ -98,10 +161,14 @@ def run_case(name, script, data_name, data, environment):
     folder = RUN_DIR / name
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    if isinstance(data, dict):
-        write(folder / data_name, data)
-    elif isinstance(data, str):
-        shutil.copy(CASES_DIR / data, folder / data_name)
+    files = data if data_name is None else {data_name: data}
+    for file_name, content in files.items():
+        if isinstance(content, dict):
+            write(folder / file_name, content)
+        elif isinstance(content, str) and file_name == "run.log":
+            (folder / file_name).write_text(content)
+        elif isinstance(content, str):
+            shutil.copy(CASES_DIR / content, folder / file_name)
 
     # run it as signoff would
     env = {"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(VDD)}
@@ -124,15 +191,15 @@ def main():
             else:
                 print(f"  pass failed as expected ({text.splitlines()[-1] if text else 'no output'})")
             continue
-        figure, target, tolerance = expected
-        value = figures.get(figure)
-        try:
-            good = code == 0 and abs(float(value) - target) <= tolerance
-        except (TypeError, ValueError):
-            good = False
-        print(f"  {'pass' if good else 'FAIL'} {figure} = {value} (expected {target} +- {tolerance})", flush=True)
-        if not good:
-            problems.append(f"{name}: {figure} read {value} with exit {code}, expected {target} +- {tolerance}")
+        for figure, target, tolerance in expected if isinstance(expected, list) else [expected]:
+            value = figures.get(figure)
+            try:
+                good = code == 0 and abs(float(value) - target) <= tolerance
+            except (TypeError, ValueError):
+                good = False
+            print(f"  {'pass' if good else 'FAIL'} {figure} = {value} (expected {target} +- {tolerance})", flush=True)
+            if not good:
+                problems.append(f"{name}: {figure} read {value} with exit {code}, expected {target} +- {tolerance}")
 
     # summary
     if problems:

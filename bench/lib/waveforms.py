@@ -107,3 +107,75 @@ def mean_over(time, values, start, end):
         slope = (v1 - v0) / (t1 - t0)
         area += (high - low) * (v0 + slope * (0.5 * (low + high) - t0))
     return area / (end - start)
+
+
+def crossings(time, values, threshold, rising=True):
+    """Times at which a waveform crosses a threshold, linearly interpolated"""
+    found = []
+    for (t0, v0), (t1, v1) in zip(zip(time, values), zip(time[1:], values[1:])):
+        if (v0 < threshold <= v1) if rising else (v0 >= threshold > v1):
+            found.append(t0 + (threshold - v0) * (t1 - t0) / (v1 - v0))
+    return found
+
+
+def value_before(time, values, moment):
+    """Last sample strictly before a moment"""
+    last = None
+    for t, v in zip(time, values):
+        if t >= moment:
+            break
+        last = v
+    if last is None:
+        raise ValueError(f"no sample before {moment * 1e6:.3f} us")
+    return last
+
+
+def calibration_cycles(columns, threshold, period):
+    """CMP and the flip bits of every calibration cycle, the final flip bits and the time CAL falls
+
+    A cycle ends on a rising CLK edge while CAL is high. CMP is read just
+    before that edge, where the controller samples it, and the flip bits a
+    quarter period after the edge that starts the cycle. The final flip bits
+    are read a quarter period after CAL falls.
+    """
+    time = columns["time"]
+    cal_rises = crossings(time, columns["cal"], threshold)
+    cal_falls = crossings(time, columns["cal"], threshold, rising=False)
+    if not cal_rises:
+        raise ValueError("CAL never rises")
+    start = cal_rises[0]
+    ends = [t for t in cal_falls if t > start]
+    if not ends:
+        raise ValueError("CAL never falls after it rises")
+    end = ends[0]
+    edges = crossings(time, columns["clk"], threshold)
+    before = [t for t in edges if t <= start]
+    inside = [t for t in edges if start < t <= end]
+    if not before or not inside:
+        raise ValueError("no rising CLK edge around calibration")
+    flip_names = sorted((name for name in columns if re.fullmatch(r"flp\d+", name)), key=lambda name: int(name[3:]))
+    cycles = []
+    for first, last in zip([before[-1]] + inside, inside):
+        if abs(last - first - period) > 0.01 * period:
+            raise ValueError(f"a calibration cycle from {first * 1e6:.2f} us lasts {(last - first) * 1e6:.2f} us")
+        cmp_high = value_before(time, columns["cmp"], last) >= threshold
+        flips = [value_before(time, columns[name], first + period / 4) >= threshold for name in flip_names]
+        cycles.append((cmp_high, flips))
+    final = [value_before(time, columns[name], end + period / 4) >= threshold for name in flip_names]
+    return cycles, final, end
+
+
+def ripple_pp(time, values, start, periods, period):
+    """Mean over whole periods of the peak-to-peak value of a waveform"""
+    end = start + periods * period
+    if not time[0] <= start < end <= time[-1] + 1e-9 * period:
+        raise ValueError(f"window {start * 1e3:.4f} to {end * 1e3:.4f} ms lies outside the run "
+                         f"({time[0] * 1e3:.4f} to {time[-1] * 1e3:.4f} ms)")
+    spans = []
+    for number in range(periods):
+        low, high = start + number * period, start + (number + 1) * period
+        inside = [v for t, v in zip(time, values) if low <= t <= high]
+        if len(inside) < 10:
+            raise ValueError(f"only {len(inside)} samples in the period from {low * 1e3:.4f} ms")
+        spans.append(max(inside) - min(inside))
+    return sum(spans) / periods
