@@ -6,7 +6,7 @@ almslice mc_cal: output ripple before and after calibration, inputs at rest
 .model almslice_cal_cosim d_cosim(simulation="$ROOT/build/cosim/almslice_cal_cosim.so" delay=300p)
 .option method=trap reltol=1e-4
 
-.param wide=1 alone=-1
+.param wide=1 alone=-1 vdc=0
 .param fclk=10k tidle=1m tsettle=1m
 .param tu0={tidle} trst={tu0 + 3 / fclk + 20u}
 .param tdone={ceil(trst * fclk) / fclk + 16 / fclk}
@@ -27,10 +27,11 @@ RRST rsts rst_n 1k
 VMODE modes 0 {wide * vdd}
 RMODE modes mode 1k
 
-* inputs at rest at half the supply
-VINP sinp 0 {vdd / 2}
+* inputs at rest at half the supply, or vdc apart
+VINP sinp 0 {(vdd + vdc) / 2}
+VINN sinn 0 {(vdd - vdc) / 2}
 RINP sinp inp 1k
-RINN sinp inn 1k
+RINN sinn inn 1k
 
 * amplifier, controller and loads
 xcore vdd 0 inp inn outp outn ibias clk en0 en1 en2 en3 en4 en5 en6 en7
@@ -47,10 +48,12 @@ CLN outn 0 4.5p
 * grounds holds the outputs balanced, so vgp - vgn reads the slice's offset.
 * The servo sets only the difference, through 2 MOhm, far below the
 * pseudoresistors, whose current limit of a few pA would otherwise let the
-* operating point settle with the outputs railed. The operating point has
-* CAL and every FLP low.
+* operating point settle with the outputs railed. Its gain of 0.01 keeps vg
+* within 12 mV of balance. CLK is low at the operating point, so the output
+* chopper crosses and OUTP falls as vgp rises. The operating point has CAL
+* and every FLP low.
 .param ron={(alone < 0) ? 1 : 1e12} roff={(alone < 0) ? 1e12 : 1}
-.param gservo={(alone < 0) ? 0 : 0.5u} rservo={(alone < 0) ? 1e15 : 2meg}
+.param gservo={(alone < 0) ? 0 : 5n} rservo={(alone < 0) ? 1e15 : 2meg}
 REN0 enl0 en0 {ron}
 REN1 enl1 en1 {ron}
 REN2 enl2 en2 {ron}
@@ -75,7 +78,7 @@ RAL4 al4 en4 {roff}
 RAL5 al5 en5 {roff}
 RAL6 al6 en6 {roff}
 RAL7 al7 en7 {roff}
-GSV xcore.xamp.vgp xcore.xamp.vgn outp outn {gservo}
+GSV xcore.xamp.vgp xcore.xamp.vgn outn outp {gservo}
 RSV xcore.xamp.vgp xcore.xamp.vgn {rservo}
 
 * charge-balanced start, at the idle levels of tt

@@ -67,11 +67,12 @@ MC_FLIPS = ((), (), (), (), (), (4,), (4, 5), (4, 5, 6), (4, 5, 6, 7), (4, 5, 6,
             (6, 7), (), (0, 1, 2, 3), (0, 1, 2, 3))
 
 
-def mc_cal_case(uncal=8e-3, cal=2e-3, cmp=MC_CMP, end=4.302e-3, offsets=MC_OFFSETS, cycles=14):
+def mc_cal_case(uncal=8e-3, cal=2e-3, cmp=MC_CMP, end=4.302e-3, offsets=MC_OFFSETS, cycles=14, delay=7e-6):
     """Idle chopping with a triangle of uncal volts peak to peak, calibration from 1.6 ms, then cal volts
 
     The first idle millisecond carries 20 mV, outside the uncalibrated window.
-    RST_N rises at 1.32 ms, so that window runs from 1.0 to 1.3 ms.
+    RST_N rises at 1.32 ms, so that window runs from 1.0 to 1.3 ms. CMP
+    changes delay seconds after the falling CLK edge.
     """
     period, step = 1e-4, 0.5e-6
     cal_start, cal_end = 1.6e-3, 1.6e-3 + cycles * period
@@ -89,7 +90,7 @@ def mc_cal_case(uncal=8e-3, cal=2e-3, cmp=MC_CMP, end=4.302e-3, offsets=MC_OFFSE
         inside = cal_start <= t < cal_end
         calv.append(VDD if cal_start + 1e-6 <= t < cal_end + 1e-6 else 0.0)
         cycle = min(int((t - cal_start) // period), cycles) if t >= cal_start else 0
-        held = (cmp[cycle] if phase >= 0.5 else cmp[cycle - 1] if cycle > 0 else 0) if inside else 0
+        held = (cmp[cycle] if phase >= 0.5 + delay / period else cmp[cycle - 1] if cycle > 0 else 0) if inside else 0
         cmpv.append(VDD * held if inside else 0.0)
         bits = MC_FLIPS[cycle] if t >= cal_start + 1e-6 else ()
         for k in range(8):
@@ -139,7 +140,9 @@ CASES = {
     "mc_known": (MC_CAL_POST, None, mc_cal_case(), {},
                  [("ripple_uncal_mv", 8.0, 0.05), ("ripple_cal_mv", 2.0, 0.05), ("offset_uncal_uv", -156.25, 0.01),
                   ("offset_cal_uv", 93.75, 0.01), ("decisions_counted", 12, 0), ("decisions_wrong", 0, 0),
-                  ("cmp_cycle_1", 1, 0), ("cmp_cycle_2", 0, 0), ("cmp_cycle_14", 0, 0)]),
+                  ("cmp_cycle_1", 1, 0), ("cmp_cycle_2", 0, 0), ("cmp_cycle_14", 0, 0),
+                  ("decision_delay_us", 7.0, 0.6)]),
+    "mc_slow_decision": (MC_CAL_POST, None, mc_cal_case(delay=31e-6), {}, [("decision_delay_us", 31.0, 0.6)]),
     "mc_ripple_larger_after": (MC_CAL_POST, None, mc_cal_case(uncal=3e-3, cal=6e-3), {},
                                [("ripple_uncal_mv", 3.0, 0.05), ("ripple_cal_mv", 6.0, 0.05)]),
     "mc_one_wrong": (MC_CAL_POST, None, mc_cal_case(cmp=(1, 0, 0) + MC_CMP[3:]), {},
@@ -151,6 +154,7 @@ CASES = {
     "mc_thirteen_cycles": (MC_CAL_POST, None, mc_cal_case(cycles=13), {}, FAILED),
     "mc_window_early": (MC_CAL_POST, None, mc_cal_case(end=4.2e-3), {}, FAILED),
     "mc_offset_missing": (MC_CAL_POST, None, mc_cal_case(offsets=MC_OFFSETS[:7]), {}, FAILED),
+    "mc_offset_beyond_servo": (MC_CAL_POST, None, mc_cal_case(offsets=MC_OFFSETS[:7] + (-12500,)), {}, FAILED),
     "mc_no_decisions": (MC_CAL_POST, None, {"outputs.txt": mc_cal_case()["outputs.txt"]}, {}, FAILED),
     "mc_garbled": (MC_CAL_POST, None, dict(mc_cal_case(), **{"decisions.txt": "garbled_outputs.txt"}), {}, FAILED),
 }

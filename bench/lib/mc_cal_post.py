@@ -12,6 +12,7 @@ SLICES = 8
 FCLK = 10e3
 SETTLE = 1e-3
 DECIDED_UV = 100.0
+SERVO_RANGE_UV = 12000.0
 
 
 def slice_offsets(log_text):
@@ -27,6 +28,9 @@ def slice_offsets(log_text):
     missing = [k for k in range(SLICES) if k not in found]
     if missing:
         raise ValueError(f"no offset printed for slice {', '.join(map(str, missing))}")
+    wild = [k for k in range(SLICES) if abs(found[k]) > SERVO_RANGE_UV]
+    if wild:
+        raise ValueError(f"slice {', '.join(map(str, wild))} reads beyond the servo's {SERVO_RANGE_UV:g} uV")
     return [found[k] for k in range(SLICES)]
 
 
@@ -75,6 +79,22 @@ def idle_window(columns, threshold):
     return edges[-4]
 
 
+def decision_delay(columns, threshold):
+    """Longest time from a falling CLK edge in calibration to the last CMP change before the next rising edge"""
+    time = columns["time"]
+    cal_rise = crossings(time, columns["cal"], threshold)[0]
+    cal_fall = [t for t in crossings(time, columns["cal"], threshold, rising=False) if t > cal_rise][0]
+    falls = [t for t in crossings(time, columns["clk"], threshold, rising=False) if cal_rise < t < cal_fall]
+    rises = crossings(time, columns["clk"], threshold)
+    changes = (crossings(time, columns["cmp"], threshold) + crossings(time, columns["cmp"], threshold, rising=False))
+    longest = 0.0
+    for fall in falls:
+        sample = min((t for t in rises if t > fall), default=cal_fall)
+        inside = [t - fall for t in changes if fall <= t < sample]
+        longest = max([longest] + inside)
+    return longest
+
+
 def main():
     # find the run
     folder = os.environ.get("SIGNOFF_DIR")
@@ -108,6 +128,7 @@ def main():
         ripple_uncal = ripple_pp(time, difference, start_uncal, 3, 1 / FCLK)
         ripple_cal = ripple_pp(time, difference, start_cal, 3, 1 / FCLK)
         wrong, decided, rows = judge_decisions(offsets, cycles)
+        delay = decision_delay(decisions, threshold)
     except (OSError, ValueError) as problem:
         sys.exit(f"mc_cal figures not measured: {problem}")
 
@@ -120,6 +141,7 @@ def main():
     print(f"offset_cal_uv = {group_offset(offsets, final, range(SLICES)):.6g}")
     print(f"ripple_uncal_mv = {1e3 * ripple_uncal:.4g}")
     print(f"ripple_cal_mv = {1e3 * ripple_cal:.4g}")
+    print(f"decision_delay_us = {1e6 * delay:.4g}")
     print(f"decisions_counted = {decided}")
     print(f"decisions_wrong = {wrong}")
 
