@@ -10,10 +10,18 @@ SEED ?= 1
 override CORNER := $(patsubst ss,ss_cold,$(patsubst ff,ff_hot,$(CORNER)))
 
 MODES := wide narrow
-CORNERS := tt ss_cold ff_hot ff_1v1_hot ss_1v3_cold tt_caps_wcs ss_caps_bcs ff_caps_wcs
+CROSSINGS := ff_1v1_hot ss_1v3_cold tt_caps_wcs ss_caps_bcs ff_caps_wcs
+CORNERS := tt ss_cold ff_hot $(CROSSINGS)
+WIDE := $(if $(filter narrow,$(MODE)),0,1)
 RUN_DIR := build/run
 PLOT_DIR := build/plots
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# Take the crossings' own configuration for a crossing corner, because
+# signoff/almslice.toml, which CI runs, holds the sign-off corners only.
+ifneq ($(origin CONFIG),command line)
+CONFIG := $(if $(filter $(CORNER),$(CROSSINGS)),config/crossings.toml,signoff/almslice.toml)
+endif
 
 include mk/cosim.mk
 
@@ -24,12 +32,15 @@ positive = $(and $(filter 1,$(words $(1))),$(filter 1% 2% 3% 4% 5% 6% 7% 8% 9%,$
 
 # Check the choices while the Makefile is read, so that a bad one stops
 # the run before cosim is built, even under -j.
-ifneq ($(filter tran startup mc-cal psrr,$(MAKECMDGOALS)),)
+ifneq ($(filter tran func startup mc-cal psrr,$(MAKECMDGOALS)),)
 ifeq ($(call one_of,$(MODE),$(MODES)),)
 $(error unknown MODE '$(MODE)'; valid modes: $(MODES))
 endif
 ifeq ($(call one_of,$(CORNER),$(CORNERS)),)
 $(error unknown CORNER '$(CORNER)'; valid corners: $(CORNERS) (ss and ff stand for ss_cold and ff_hot))
+endif
+ifeq ($(wildcard $(CONFIG)),)
+$(error no configuration '$(CONFIG)')
 endif
 endif
 ifneq ($(filter mc-cal psrr,$(MAKECMDGOALS)),)
@@ -38,27 +49,45 @@ $(error SEED must be a positive integer, not '$(SEED)')
 endif
 endif
 
-.PHONY: tran startup mc-cal psrr layout pex model-check cal-stats test clean
+.PHONY: tran func startup mc-cal psrr layout pex model-check cal-stats test clean
 
-# run_bench: target, deck, run folder, extra run_bench.py options
-define run_bench
-	rm -rf $(3)
-	$(PYTHON) tools/run_bench.py bench/$(2).sp --corner $(CORNER) --mode $(MODE)$(if $(4), $(4)) --out $(3)
-	$(PYTHON) tools/plot_outputs.py $(3)/outputs.txt $(PLOT_DIR)/$(1)_$(CORNER)_$(MODE).png --title "$(1) $(CORNER) $(MODE)"
+# Run one bench through signoff sim, then plot every run folder that it
+# left, and only then give signoff's status, so that a failed row is plotted too.
+# signoff_sim: target, bench, run folder, extra signoff sim options
+define signoff_sim
+	@rm -rf $(3) $(PLOT_DIR)/$(notdir $(3)); \
+	status=0; \
+	echo "$(SIGNOFF) sim $(CONFIG) $(2) --corner $(CORNER) --at wide=$(WIDE) --out $(3)$(if $(4), $(4))"; \
+	$(SIGNOFF) sim $(CONFIG) $(2) --corner $(CORNER) --at wide=$(WIDE) --out $(3)$(if $(4), $(4)) || status=$$?; \
+	runs=$$(find $(3)/spec/$(2) -mindepth 2 -maxdepth 2 -name outputs.txt 2>/dev/null | sort); \
+	if [ -z "$$runs" ]; then \
+		echo "$(1): no run folder with outputs.txt under $(3)/spec/$(2)/, so there is nothing to plot" >&2; \
+		exit 1; \
+	fi; \
+	for data in $$runs; do \
+		run=$$(basename $$(dirname $$data)); \
+		$(PYTHON) tools/plot_outputs.py $$data $(PLOT_DIR)/$(notdir $(3))/$$run.png \
+			--title "$(1) $(CORNER) $(MODE) ($$run)" || exit 1; \
+	done; \
+	exit $$status
 endef
 
 # benches
 tran: bench/tran.sp cosim
-	$(call run_bench,tran,tran,$(RUN_DIR)/tran_$(CORNER)_$(MODE),--post bench/lib/tran_post.py)
+	$(call signoff_sim,tran,tran,$(RUN_DIR)/tran_$(CORNER)_$(MODE))
+
+func: bench/func.sp cosim
+	$(call signoff_sim,func,func,$(RUN_DIR)/func_$(CORNER)_$(MODE))
 
 startup: bench/startup.sp cosim
-	$(call run_bench,startup,startup,$(RUN_DIR)/startup_$(CORNER)_$(MODE),--post bench/lib/startup_post.py)
+	$(call signoff_sim,startup,startup,$(RUN_DIR)/startup_$(CORNER)_$(MODE))
 
+# A mismatch run holds at least two samples, and SEED picks another draw of them.
 mc-cal: bench/mc_cal.sp cosim
-	$(call run_bench,mc-cal,mc_cal,$(RUN_DIR)/mc-cal_$(CORNER)_$(MODE)_s$(SEED),--seed $(SEED))
+	$(call signoff_sim,mc-cal,mc_cal,$(RUN_DIR)/mc_cal_$(CORNER)_$(MODE)_s$(SEED),--samples 2 --seed $(SEED))
 
 psrr: bench/psrr.sp cosim
-	$(call run_bench,psrr,psrr,$(RUN_DIR)/psrr_$(CORNER)_$(MODE)_s$(SEED),--seed $(SEED))
+	$(call signoff_sim,psrr,psrr,$(RUN_DIR)/psrr_$(CORNER)_$(MODE)_s$(SEED),--samples 2 --seed $(SEED))
 
 # Stop on a deck that is not written yet, instead of make's own message.
 bench/%.sp:

@@ -3,7 +3,7 @@ Design failures
 
 Each failure below was met while the first and second cuts were simulated at
 tt, unless a corner is named. The figures come from single-corner runs of the
-schematic through ``tools/run_bench.py``.
+schematic outside CI.
 
 Switch terminals in the wrong order
 -----------------------------------

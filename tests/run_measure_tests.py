@@ -23,6 +23,11 @@ CASES = {
     "cal_never_rises": {"cal_cycles": FAILED, "gain_db": (40.0, 0.05)},
     "window_past_end": {"gain_db": FAILED, "power_uw": FAILED, "cal_cycles": (14, 0)},
     "window_end_rounded": {"gain_db": (40.0, 0.05), "power_uw": (1.2, 0.01)},
+    "done_early": {"gain_db": (40.0, 0.05), "power_uw": (1.2, 0.01), "cal_cycles": (14, 0)},
+    "done_late": {"gain_db": FAILED, "power_uw": FAILED, "cal_cycles": (14, 0)},
+    "done_after_window": {"gain_db": FAILED, "power_uw": FAILED},
+    "done_never_rises": {"gain_db": FAILED, "power_uw": FAILED},
+    "done_low_active": {"gain_db": FAILED, "power_uw": FAILED},
 }
 
 

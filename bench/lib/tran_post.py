@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Output common-mode error of the tran testbench"""
+"""Output common-mode error of the transient testbenches"""
 import os
 import sys
 from pathlib import Path

@@ -7,6 +7,9 @@ Vcal cal 0 PWL(0 {vdd} 1m {vdd} {1m + 10n} 0 2.4m 0 {2.4m + 10n} {vdd})
 .ends
 xdut calibration
 
+* DONE as calibration ends
+Vdone done 0 PWL(0 0 2.4m 0 {2.4m + 10n} {vdd})
+
 * supply load of 1 uA
 VSUP vsup 0 {vdd}
 RLOAD vsup 0 1.2meg

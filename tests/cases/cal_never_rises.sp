@@ -7,6 +7,9 @@ Vcal cal 0 0
 .ends
 xdut calibration
 
+* DONE at 2.4 ms, so that only CAL is missing
+Vdone done 0 PWL(0 0 2.4m 0 {2.4m + 10n} {vdd})
+
 * supply load of 1 uA
 VSUP vsup 0 {vdd}
 RLOAD vsup 0 1.2meg

@@ -7,6 +7,9 @@ Vcal cal 0 PWL(0 0 1m 0 {1m + 10n} {vdd} 2.4m {vdd} {2.4m + 10n} 0)
 .ends
 xdut calibration
 
+* DONE as calibration ends
+Vdone done 0 PWL(0 0 2.4m 0 {2.4m + 10n} {vdd})
+
 * supply load of 1 uA
 VSUP vsup 0 {vdd}
 RLOAD vsup 0 1.2meg

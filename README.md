@@ -148,11 +148,23 @@ configuration in `signoff/`):
 
     make test
 
-`make tran`, `make mc-cal` and `make psrr` take MODE (wide, narrow) and CORNER
-(tt, ss_cold, ff_hot and the crossings that `tools/run_bench.py` lists). They
-print their figures and write a plot of the outputs and DONE under
-`build/plots/`. `make layout`, `make pex`, `make model-check` and
-`make cal-stats` are not built yet and stop with a message.
+`make tran`, `make func`, `make startup`, `make mc-cal` and `make psrr` run
+their testbench through `signoff sim` and take MODE (wide, narrow) and CORNER
+(tt, ss_cold, ff_hot, or one of the crossings ff_1v1_hot, ss_1v3_cold,
+tt_caps_wcs, ss_caps_bcs and ff_caps_wcs). For example:
+
+    make func MODE=wide CORNER=ss_cold
+
+They print the figures, leave the decks and logs under
+`build/run/BENCH_CORNER_MODE/` and write a plot of the outputs and DONE of
+every run under `build/plots/`. A crossing corner selects
+`config/crossings.toml`, which adds the crossings to the sign-off
+configuration and is kept outside `signoff/` so that CI does not run it.
+`CONFIG=` names another configuration. `make mc-cal` and `make psrr` run two
+mismatch samples, the fewest that `signoff sim` takes, and SEED selects
+another draw of both (a single sample cannot be selected). `make layout`,
+`make pex`, `make model-check` and `make cal-stats` are not built yet and stop
+with a message.
 
 ## Files
 
@@ -161,13 +173,14 @@ print their figures and write a plot of the outputs and DONE under
 | `spice/` | one block a file, hand-written subcircuits |
 | `rtl/almslice_cal.sv` | calibration controller and its d_cosim wrapper |
 | `bench/` | ngspice testbenches of the sign-off rows, `bench/block/` those of single blocks |
-| `bench/lib/` | measurements shared by testbenches, tested by `tests/run_measure_tests.py` |
+| `bench/lib/` | transient testbench body and measurements shared by testbenches, tested by `tests/run_measure_tests.py` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `config/` | crossing corners, run outside CI |
 | `doc/` | design review table and design failures |
 
 ## Run times
 
-CPU times of single testbench runs at tt from `tools/run_bench.py` on this
+CPU times of single testbench runs at tt outside CI on this
 machine (schematic, second cut, paced clock):
 
 | Testbench | CPU time | Note |
@@ -177,9 +190,11 @@ machine (schematic, second cut, paced clock):
 | op | 7.0 s | |
 | tran | 645.8 s for 20 ms, 32.3 s per simulated ms | including its operating point; the first 4 ms took 95.6 s; the budget is 30 s per ms (pending) |
 | startup | 53.4 s | 2 ms from a supply ramp, step limit 2 us |
+| func | 437.5 s for 12.9 ms, 33.9 s per simulated ms | including its operating point; 783.2 s at ss_cold and 430.4 s at ff_hot |
 | clock block bench (`bench/block/chopper_clock.sp`) | 48.0 s | 560 us from a supply ramp |
 
 Runs of the circuit of f0a5105 outside CI (fe43bf7 drops an unused port;
 startup was run with its 2 us step limit), made while up to seven other single-thread runs shared the machine, so
-wall time and CPU time agree. The sign-off run of fe43bf7 took 685 s for its
+wall time and CPU time agree. The func runs are of the circuit of fe43bf7,
+made through `signoff sim` and timed by `/usr/bin/time`. The sign-off run of fe43bf7 took 685 s for its
 spec check on 8 cores (11.4 minutes in all, 34.5 CPU-minutes).
