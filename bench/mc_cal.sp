@@ -4,7 +4,10 @@ almslice mc_cal: output ripple before and after calibration, inputs at rest
 .include $ROOT/spice/almslice_core.spice
 .include $ROOT/spice/almslice.spice
 .model almslice_cal_cosim d_cosim(simulation="$ROOT/build/cosim/almslice_cal_cosim.so" delay=300p)
-.option method=trap reltol=1e-4
+* Integrate with gear and bound the step at 1 us, because with mismatch the
+* comparator's decisions and the clock's release chains stopped trapezoidal
+* runs with a timestep too small in 2 of 16 samples even with the bound.
+.option method=gear reltol=1e-4
 
 .param wide=1 alone=-1 vdc=0
 .param fclk=10k tidle=1m tsettle=1m

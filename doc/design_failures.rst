@@ -313,3 +313,64 @@ the window end and the last time point fell a rounding error short of it. The
 measure now looks 1 ns early, and the test case ``window_end_rounded`` (a run
 that ends 0.5 ns short of the window) gives 40.0 dB and 1.2 uW, where the old
 measure failed it.
+
+Transient stops at the decisions with mismatch
+----------------------------------------------
+
+Every transient before mc_cal ran without mismatch, where no group has an
+offset and the comparator never changes its decision. The first mc_cal deck,
+with trapezoidal integration and a 10 us step limit, stopped with a timestep
+too small in two of four samples at tt (seeds 1 to 4). In sample 1 the latch
+node da had drifted by 18 mV over steps of 2.5 to 5 us, 5 us after a falling
+CLK edge, and the step in which the latch began to regenerate failed. A run
+that saved every node showed nothing moving faster than 0.03 V/us at the last
+accepted point, so the Newton iterations of the next step ran away from
+there. The cause is the one of the second-cut stops (above): the kit's PSP
+models have no voltage limiting, and ngspice's OSDI interface evaluates each
+device at the last iterate, with no predictor of its own, so once one
+solution fails every shorter retry starts from the diverged iterate.
+
+Capacitors of 100 fF on the latch nodes (a regeneration of about a
+microsecond), 100 fF on the mirror output and 100 fF and 50 fF on the two
+inverters did not remove the stops on their own: sample 1 then stopped at
+2.565 ms, and sample 3 at 1.601 ms, 1.4 us after CAL rose, in the clock's
+plate chain (plate_sense_b moving at 4.8 V/us at mid-supply in steps of
+55 ns). On these two samples, run outside CI, itl4 of 50 and of 4 stopped at
+the same times, gear alone passed the CAL entry of sample 3 but stopped
+later (2.661 ms), and a 1 us step bound with trapezoidal integration ran both
+samples through (109 CPU-s for 3 ms, about 36 CPU-s per simulated ms). With
+the bound, 14 of 16 samples ran to the end, but sample 15 stopped 10 us after
+CAL fell, in the release chain, and sample 16 1.46 us after CAL rose, in the
+CAL entry chain, where the steps are already far below 1 us. Gear with the
+1 us bound ran both of those samples to the end (266 CPU-s each, including
+the eight operating points of the slice offsets).
+
+Fix: the comparator keeps its paced latch and output stages, and the
+transients with mismatch (mc_cal and psrr) integrate with gear and bound the
+step at 1 us. The transients without mismatch (tran, func, startup) keep
+trapezoidal integration.
+
+Servo of the slice offsets with the wrong sign
+----------------------------------------------
+
+mc_cal reads each slice's offset from an operating point with that slice
+alone and a servo from the outputs across the virtual grounds. CLK is low at
+the operating point, so the output chopper crosses and OUTP falls as vgp
+rises, and the first servo was positive feedback. With a loop gain of 1,
+ngspice found the unstable balance in most operating points (its values were
+right), and one slice settled with the outputs railed and vgp 0.6 V below
+VSS. With a gain of 0.01 every slice read the servo's limit of 11 mV with
+the wrong sign, which the decision count showed as 6 to 10 wrong decisions
+in every sample. The servo now has the sign of negative feedback, and the
+measure fails on any slice that reads beyond the servo's 12 mV.
+
+Output common mode after calibration at ss_cold
+-----------------------------------------------
+
+In the func testbench at ss_cold (no mismatch), the output common mode rises
+to 1.01 V, 490 mV above VCMO, within 15 us of DONE and stays more than
+50 mV off for 318 us, while o1 falls to near 0 V and vgn kicks to 0.5 V. The
+gain in the window, 1.1 ms after DONE, is still 39.90 dB. tt and ff_hot stay
+within 44 mV of VCMO after DONE. At DONE the four slices that the last
+calibration cycle left off are enabled again, as the release sequence
+reconnects the Miller capacitors. The cause is not found yet. This is open.
