@@ -348,7 +348,17 @@ the eight operating points of the slice offsets).
 Fix: the comparator keeps its paced latch and output stages, and the
 transients with mismatch (mc_cal and psrr) integrate with gear and bound the
 step at 1 us. The transients without mismatch (tran, func, startup) keep
-trapezoidal integration.
+trapezoidal integration. All 16 samples of mc_cal at tt then ran to the end,
+and so did the first two samples at ss_cold (calibration only, outside CI),
+whose 14 decisions equal those of the same seeds at tt. CMP settled at most
+48.2 us after the falling CLK edge at tt, in a cycle whose group had 72 uV
+of offset and whose CMP changed twice, and at most 25.4 us after it at
+ss_cold, within the half period of 50 us. With gear and the bound,
+calibration costs about 63 CPU-s per simulated ms, the idle chopping before
+it about 42 and the chopping after DONE about 30 (one sample timed outside
+CI with ngspice's rusage while other runs shared the machine). Over the
+first 3 ms of samples 1 and 3, gear cost 136 CPU-s against 109 for
+trapezoidal integration, both with the bound.
 
 Servo of the slice offsets with the wrong sign
 ----------------------------------------------

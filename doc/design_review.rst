@@ -4,8 +4,9 @@ Design review findings
 This table follows the findings DR1 to DR11 of the design review of the
 almslice plan, three later cases (R1 to R3) that were found by reading the
 plan and the specification, and the findings DR12 to DR22 of the review of the
-first cut. Each row gives the fix that was built or the reason why there is
-none yet, the run that covers it and its status after the second cut. A row
+first cut, with DR29 and DR34 of the review of the second cut. Each row
+gives the fix that was built or the reason why there is none yet, the run
+that covers it and its status. A row
 whose test is not built yet, or whose figure is not met, is on the pending
 list (``signoff/pending``).
 
@@ -29,7 +30,7 @@ list (``signoff/pending``).
        designed for about 5 us (vg short opens), then CALP after a second
        one (plates reconnect, choppers run). The delays were not measured.
      - mc_cal with and without a 2 mV input during calibration
-     - built, mc_cal not built
+     - mc_cal built; the run with a 2 mV input is recorded in the README
    * - DR2
      - critical
      - A stack with both tails leaves no headroom at ss_cold and 1.1 V.
@@ -65,7 +66,9 @@ list (``signoff/pending``).
        disturbs the windows that start at DONE.
      - Release order as in DR1, windows start at least 1 ms after DONE.
      - func with both signs of the last decision, psrr at 0.5 ms and 1.5 ms
-     - built, func and psrr not built
+     - func built, its windows start 1.1 ms after DONE; the runs with both
+       signs of the last decision and the psrr windows are recorded in the
+       README
    * - DR6
      - major
      - Equalizing only o1 leaves OUTP at the last rail and biases the
@@ -73,7 +76,9 @@ list (``signoff/pending``).
      - CRST equalizes the stage-2 inputs (o1 through the held output
        chopper) and the outputs while CLK is high in CAL.
      - mc_cal prints CMP of every cycle
-     - built, mc_cal not built
+     - no wrong decision among the 212 groups of at least 100 uV in the 16
+       samples of mc_cal at tt (schematic, run outside CI of 8a8f01f with
+       gear)
    * - DR7
      - major
      - A differential-difference CMFB2 is linear over only 71 mV.
@@ -130,7 +135,8 @@ list (``signoff/pending``).
      - The mc_cal bench must settle for at least 1 ms first, set o1 and the
        outputs in .ic and use equal whole clock periods in both windows.
      - mc_cal
-     - not built
+     - built: .ic on vgp, vgn, o1 and the outputs at their idle levels at tt,
+       1 ms of idle chopping, three whole clock periods in each window
    * - DR12
      - critical
      - Noise of 550 nV/rtHz at tt, set by the flicker of the tiny slice
@@ -242,4 +248,30 @@ list (``signoff/pending``).
        at its input and a rail-to-rail output stage, so it holds a valid
        level with zero input.
      - cmp_readout block testbench; mc_cal
-     - block testbench at three corners outside CI; mc_cal not built
+     - mc_cal counts the groups of at least 100 uV and the wrong decisions
+       among them from the offset of each slice alone, read in the same run
+       by an operating point with a servo; 212 counted and none wrong over
+       16 samples at tt. Groups below 100 uV can change CMP twice in a cycle
+       (16 and 48 us after the falling edge in one sample), the later change
+       still before the sampling edge
+   * - DR29
+     - critical
+     - An uncalibrated window that starts at time zero after an .ic on vg
+       and the outputs only shows the Miller capacitors' step from o1, and
+       flatters the ratio.
+     - o1 joins the .ic at its balanced level, and the amplifier chops idle
+       for 1 ms before the uncalibrated window.
+     - mc_cal on one sample with 1 ms and 2 ms of idle chopping
+     - recorded in the README
+   * - DR34
+     - critical
+     - With mismatch the transient stopped with a timestep too small where
+       the comparator decided, so no calibration ran to DONE.
+     - 100 fF on the comparator's latch nodes, mirror output and inverters,
+       so that it regenerates over about a microsecond and its output slews
+       in grades. The transients with mismatch (mc_cal, psrr) integrate with
+       gear and bound the step at 1 us, because the clock's CAL entry and
+       release chains still stopped 2 of 16 trapezoidal samples.
+     - mc_cal on 16 samples, psrr on 8
+     - 16 of 16 mc_cal samples at tt run to the end (run outside CI of
+       8a8f01f); psrr in the README

@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench" / "lib"))
 from waveforms import read_columns  # noqa: E402
 
-COLUMNS = ("time", "outp", "outn", "vcmo", "done")
+COLUMNS = ("time", "outp", "outn", "vcmo", "cal", "done")
 
 
 def plot(columns, png, title, note):
@@ -18,8 +18,8 @@ def plot(columns, png, title, note):
 
     time = [t * 1e3 for t in columns["time"]]
     common = [0.5 * (p + n) for p, n in zip(columns["outp"], columns["outn"])]
-    figure, (top, bottom) = pyplot.subplots(
-        2, 1, sharex=True, figsize=(8, 5), dpi=80, gridspec_kw={"height_ratios": [3, 1]})
+    figure, (top, middle, bottom) = pyplot.subplots(
+        3, 1, sharex=True, figsize=(8, 7), dpi=80, gridspec_kw={"height_ratios": [3, 2, 1]})
 
     # outputs and their common mode
     top.plot(time, columns["outp"], linewidth=0.6, label="OUTP")
@@ -31,6 +31,26 @@ def plot(columns, png, title, note):
     top.legend(loc="best", fontsize="small")
     if title:
         top.set_title(title)
+
+    # Scale the output difference to 99 % of the time outside calibration,
+    # so that the decisions and the release do not hide the ripple.
+    difference = [1e3 * (p - n) for p, n in zip(columns["outp"], columns["outn"])]
+    middle.plot(time, difference, linewidth=0.6, color="tab:purple")
+    threshold = 0.5 * max(columns["cal"])
+    weighted = sorted((d, t1 - t0) for d, cal, t0, t1 in zip(difference, columns["cal"], time, time[1:])
+                      if cal < threshold or threshold <= 0)
+    total = sum(weight for _, weight in weighted)
+    if total > 0:
+        edges, running = [], 0.0
+        for value, weight in weighted:
+            running += weight
+            if not edges and running >= 0.005 * total or len(edges) == 1 and running >= 0.995 * total:
+                edges.append(value)
+        low, high = edges[0], edges[-1]
+        span = max(high - low, 1e-3)
+        middle.set_ylim(low - 0.2 * span, high + 0.2 * span)
+    middle.set_ylabel("OUTP - OUTN (mV)")
+    middle.grid(True, linewidth=0.3)
 
     # calibration done flag
     bottom.plot(time, columns["done"], linewidth=0.8, color="black")
