@@ -23,6 +23,18 @@ CASES = {
     "cal_never_rises": {"cal_cycles": FAILED, "gain_db": (40.0, 0.05)},
     "window_past_end": {"gain_db": FAILED, "power_uw": FAILED, "cal_cycles": (14, 0)},
     "window_end_rounded": {"gain_db": (40.0, 0.05), "power_uw": (1.2, 0.01)},
+    "psrr_known": {"psrr_db": (86.02, 0.05), "gain_200_db": (40.0, 0.05), "supply_out_uv": (100.0, 0.5),
+                   "supply_tone_mv": (20.0, 0.05)},
+    "psrr_double": {"psrr_db": (80.0, 0.05), "supply_out_uv": (200.0, 1.0)},
+    "psrr_opposite": {"psrr_db": (86.02, 0.05), "supply_out_uv": (100.0, 0.5)},
+    "psrr_quadrature": {"psrr_db": (86.02, 0.05), "supply_out_uv": (100.0, 0.5)},
+    "psrr_gain_double": {"psrr_db": (92.04, 0.05), "gain_200_db": (46.02, 0.05)},
+    "psrr_tone_half": {"psrr_db": (80.0, 0.05), "supply_tone_mv": (10.0, 0.05)},
+    "psrr_ripple_offset": {"psrr_db": (86.02, 0.1), "gain_200_db": (40.0, 0.05)},
+    "psrr_window_past_end": {"psrr_db": FAILED, "gain_200_db": FAILED, "supply_out_uv": (100.0, 0.5)},
+    "psrr_done_late": {"psrr_db": FAILED, "gain_200_db": FAILED, "supply_out_uv": FAILED},
+    "psrr_done_never": {"psrr_db": FAILED, "gain_200_db": FAILED, "supply_out_uv": FAILED},
+    "psrr_no_tone": {"psrr_db": FAILED, "supply_tone_mv": (0.0, 1e-6), "gain_200_db": (40.0, 0.05)},
 }
 
 
