@@ -65,7 +65,9 @@ list (``signoff/pending``).
        disturbs the windows that start at DONE.
      - Release order as in DR1, windows start at least 1 ms after DONE.
      - func with both signs of the last decision, psrr at 0.5 ms and 1.5 ms
-     - built, func and psrr not built
+     - built, func not built; psrr at 0.5 ms and 1.5 ms after DONE differs
+       by 3.8 and 4.0 dB on two mismatch samples, and by at most 0.2 dB
+       between 1 ms and 1.5 ms (pending)
    * - DR6
      - major
      - Equalizing only o1 leaves OUTP at the last rail and biases the

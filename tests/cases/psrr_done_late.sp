@@ -1,8 +1,8 @@
-DONE rising 0.8 ms before the supply window
+DONE rising 0.992 ms before the supply window
 .param vdd=1.2 vtone=20m fsup=200 tsettle=1m ts0=2.802m tg0=7.802m
 
-* DONE rising at 2 ms
-VDONE done 0 PWL(0 0 2m 0 {2m + 10n} {vdd})
+* DONE rising at 1.81 ms
+VDONE done 0 PWL(0 0 1.81m 0 {1.81m + 10n} {vdd})
 
 * supply with 20 mV at fsup over the supply window
 VSUP vsup 0 {vdd}

@@ -177,6 +177,7 @@ machine (schematic, second cut, paced clock):
 | op | 7.0 s | |
 | tran | 645.8 s for 20 ms, 32.3 s per simulated ms | including its operating point; the first 4 ms took 95.6 s; the budget is 30 s per ms (pending) |
 | startup | 53.4 s | 2 ms from a supply ramp, step limit 2 us |
+| psrr | 569 to 658 s for 12.8 ms, 48 s per simulated ms on average | each of 8 mismatch samples, step limit 1 us, CPU time as ngspice reports it; the budget is 30 s per ms (pending) |
 | clock block bench (`bench/block/chopper_clock.sp`) | 48.0 s | 560 us from a supply ramp |
 
 Runs of the circuit of f0a5105 outside CI (fe43bf7 drops an unused port;
