@@ -67,8 +67,9 @@ list (``signoff/pending``).
      - Release order as in DR1, windows start at least 1 ms after DONE.
      - func with both signs of the last decision, psrr at 0.5 ms and 1.5 ms
      - func built, its windows start 1.1 ms after DONE; the runs with both
-       signs of the last decision and the psrr windows are recorded in the
-       README
+       signs of the last decision are recorded in the README; psrr at 0.5 ms
+       and 1.5 ms after DONE differs by 3.8 and 4.0 dB on two mismatch
+       samples, and by at most 0.2 dB between 1 ms and 1.5 ms (pending)
    * - DR6
      - major
      - Equalizing only o1 leaves OUTP at the last rail and biases the
