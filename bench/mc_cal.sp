@@ -4,9 +4,10 @@ almslice mc_cal: output ripple before and after calibration, inputs at rest
 .include $ROOT/spice/almslice_core.spice
 .include $ROOT/spice/almslice.spice
 .model almslice_cal_cosim d_cosim(simulation="$ROOT/build/cosim/almslice_cal_cosim.so" delay=300p)
-* Integrate with gear and bound the step at 1 us, because with mismatch the
-* comparator's decisions and the clock's release chains stopped trapezoidal
-* runs with a timestep too small in 2 of 16 samples even with the bound.
+* Integrate with gear and bound the step at 1 us (the tran line below),
+* because with mismatch the clock's CAL entry and release chains stopped
+* trapezoidal runs with a timestep too small in 2 of 16 samples even with
+* the bound, and without the bound the decisions stopped them.
 .option method=gear reltol=1e-4
 
 .param wide=1 alone=-1 vdc=0
@@ -110,6 +111,8 @@ set xtrtol=7
 save v(outp) v(outn) v(done) v(cal) v(cmp) v(clk) v(rst_n) v(xcore.xamp.vcmo)
 save v(flp0) v(flp1) v(flp2) v(flp3) v(flp4) v(flp5) v(flp6) v(flp7)
 save v(xcore.xamp.o1p) v(xcore.xamp.o1n) v(xcore.xamp.vgp) v(xcore.xamp.vgn)
+
+* calibration transient
 tran 1u $&tstop 0 1u
 set wr_singlescale
 set wr_vecnames
