@@ -30,7 +30,10 @@ list (``signoff/pending``).
        designed for about 5 us (vg short opens), then CALP after a second
        one (plates reconnect, choppers run). The delays were not measured.
      - mc_cal with and without a 2 mV input during calibration
-     - mc_cal built; the run with a 2 mV input is recorded in the README
+     - mc_cal on two samples with a 2 mV DC input, outside CI: the same
+       decisions and flip words, and a calibrated ripple of 20.9 and
+       15.2 mV against 19.2 and 5.7 mV without it (13.1 mV without
+       mismatch), the step of the 200 mV output at each chopper edge
    * - DR2
      - critical
      - A stack with both tails leaves no headroom at ss_cold and 1.1 V.
@@ -66,8 +69,9 @@ list (``signoff/pending``).
        disturbs the windows that start at DONE.
      - Release order as in DR1, windows start at least 1 ms after DONE.
      - func with both signs of the last decision, psrr at 0.5 ms and 1.5 ms
-     - func built, its windows start 1.1 ms after DONE; the runs with both
-       signs of the last decision are recorded in the README; psrr at 0.5 ms
+     - func built, its windows start 1.1 ms after DONE; on two mismatch
+       samples at tt whose last decisions differ (CMP high and low) it
+       reads 40.004 and 40.006 dB (runs outside CI); psrr at 0.5 ms
        and 1.5 ms after DONE differs by 3.8 and 4.0 dB on two mismatch
        samples, and by at most 0.2 dB between 1 ms and 1.5 ms (pending)
    * - DR6
@@ -263,7 +267,8 @@ list (``signoff/pending``).
      - o1 joins the .ic at its balanced level, and the amplifier chops idle
        for 1 ms before the uncalibrated window.
      - mc_cal on one sample with 1 ms and 2 ms of idle chopping
-     - recorded in the README
+     - on two samples outside CI the uncalibrated ripple reads 63.19 and
+       30.03 mV with 1 ms and 63.15 and 29.66 mV with 2 ms, within 1.2 %
    * - DR34
      - critical
      - With mismatch the transient stopped with a timestep too small where

@@ -17,11 +17,11 @@ XLB db db top VDD sg13_lv_pmos w=1u l=2u         $ matched to XLA
 XKA da db top VDD sg13_lv_pmos w=1.2u l=2u       $ cross load, sets the hysteresis
 XKB db da top VDD sg13_lv_pmos w=1.2u l=2u       $ matched to XKA
 
-* Pace the decision, as the clock paces its chains. The latch regenerates
-* with about 1 us on 100 fF, so the time step is already short when it flips.
-* With only its own few femtofarads it flipped inside one step of several
-* microseconds, and the kit's models, which have no voltage limiting, threw
-* Newton past the rails and stopped the transient.
+* Pace the decision, as the clock paces its chains. On 100 fF the latch
+* regenerates over about a microsecond, so a flip spans several time steps
+* of the mismatch testbenches' 1 us bound. With only its own few femtofarads
+* it flipped inside one step, and the kit's models, which have no voltage
+* limiting, threw Newton past the rails and stopped the transient.
 XCA da VSS cap_cmim w=8.2u l=8.2u                 $ 100 fF
 XCB db VSS cap_cmim w=8.2u l=8.2u                 $ matched to XCA
 
