@@ -5,7 +5,10 @@ almslice psrr: supply rejection at 200 Hz after power-up calibration
 .include $ROOT/spice/almslice.spice
 .include $ROOT/bench/lib/measure_psrr.inc
 .model almslice_cal_cosim d_cosim(simulation="$ROOT/build/cosim/almslice_cal_cosim.so" delay=300p)
-.option method=trap reltol=1e-4
+* Integrate with gear and bound the step at 1 us (the .tran line), as mc_cal
+* does: trapezoidal runs stopped with a timestep too small in the clock's
+* release chain after CAL falls on both samples of a run at ss_cold.
+.option method=gear reltol=1e-4
 
 * DONE comes 16 clock periods after the first rising CLK edge past RST_N
 * (CAL rises on the third edge and lasts 14 periods), so the windows are
@@ -44,8 +47,7 @@ xdut vdd 0 inp inn outp outn ibias clk rst_n mode done almslice
 CLP outp 0 4.5p
 CLN outn 0 4.5p
 
-* Bound the step to 1 us, because longer steps while the comparator decides
-* stop mismatch samples with a timestep too small.
+* run to the end of the gain window
 .tran 1u {tstop} 0 1u
 
 .control
