@@ -347,8 +347,11 @@ the eight operating points of the slice offsets).
 
 Fix: the comparator keeps its paced latch and output stages, and the
 transients with mismatch (mc_cal and psrr) integrate with gear and bound the
-step at 1 us. The transients without mismatch (tran, func, startup) keep
-trapezoidal integration. All 16 samples of mc_cal at tt then ran to the end,
+step at 1 us. psrr first kept trapezoidal integration with the bound, with
+which its 8 samples at tt ran to the end, but the two samples of a run at
+ss_cold stopped 14 and 16 us after CAL fell, in the release chain. The
+transients without mismatch (tran, func, startup) keep trapezoidal
+integration. All 16 samples of mc_cal at tt then ran to the end,
 and so did the first two samples at ss_cold (calibration only, outside CI),
 whose 14 decisions equal those of the same seeds at tt. CMP settled at most
 48.2 us after the falling CLK edge at tt, in a cycle whose group had 72 uV
