@@ -36,8 +36,11 @@ VSEL sel 0 {cal_slices}
 VCLK clk 0 {vdd}
 
 * The calibration configuration reaches its operating point only after more
-* Newton and source steps than the defaults allow.
-.option itl1=1000 itl6=200
+* Newton and source steps than the defaults allow. Start from gmin stepping
+* (noopiter), because plain Newton iterations from zero led the narrow-mode
+* operating point at tt away from its solution once the comparator gained
+* its pacing capacitors, and every fallback after them failed as well.
+.option itl1=1000 itl6=200 noopiter
 
 * differential input through 1 kOhm a side
 VINP sinp 0 {vdd/2} ac 0.5

@@ -387,3 +387,17 @@ gain in the window, 1.1 ms after DONE, is still 39.90 dB. tt and ff_hot stay
 within 44 mV of VCMO after DONE. At DONE the four slices that the last
 calibration cycle left off are enabled again, as the release sequence
 reconnects the Miller capacitors. The cause is not found yet. This is open.
+
+Narrow-mode operating point of the ac testbench at tt
+-----------------------------------------------------
+
+With the comparator's pacing capacitors in place, the ac testbench at tt in
+narrow mode lost its operating point (the sign-off run of d5fee1c): plain
+Newton iterations, gmin stepping, source stepping and the transient
+fallback all failed, while wide mode and the other corners converged as
+before. The capacitors add no DC path, only nodes, so the start of the
+iterations decided it. The testbench now starts from gmin stepping
+(``noopiter``), and all its operating points converge again with the same
+figures as before (40.03 dB, 213.8 Hz and 87.22 deg at tt in narrow mode),
+except those of the calibration configuration at ss_cold, which did not
+converge before either.
