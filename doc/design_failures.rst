@@ -380,13 +380,22 @@ measure fails on any slice that reads beyond the servo's 12 mV.
 Output common mode after calibration at ss_cold
 -----------------------------------------------
 
-In the func testbench at ss_cold (no mismatch), the output common mode rises
-to 1.01 V, 490 mV above VCMO, within 15 us of DONE and stays more than
-50 mV off for 318 us, while o1 falls to near 0 V and vgn kicks to 0.5 V. The
-gain in the window, 1.1 ms after DONE, is still 39.90 dB. tt and ff_hot stay
-within 44 mV of VCMO after DONE. At DONE the four slices that the last
-calibration cycle left off are enabled again, as the release sequence
-reconnects the Miller capacitors. The cause is not found yet. This is open.
+In the func testbench at ss_cold (no mismatch), the output common mode rose
+to 1.01 V, 490 mV above VCMO, within 15 us of DONE and stayed more than
+50 mV off for 318 us, while o1 fell to near 0 V and vgn kicked to 0.5 V (run
+outside CI of fe43bf7). The gain in the window, 1.1 ms after DONE, was still
+39.90 dB. tt and ff_hot stay within 48 mV of VCMO after DONE. At DONE the
+four slices that the last calibration cycle left off are enabled again, as
+the release sequence reconnects the Miller capacitors.
+
+With the comparator's pacing capacitors (sign-off run of 8c9e7d1) the jump
+is 322 mV, and the output common mode then stays 283 mV above VCMO to the
+end of the run, with the gain at 39.83 dB. vg's common mode leaves the
+release 4.8 mV above its level in CAL and o1 about 15 mV below, and CMFB2
+does not bring the outputs back, so its range at ss_cold is marginal. The
+comparator takes no part in the release, so its capacitors moved the
+release's timing or its charge only indirectly. The cause is not found.
+This is open.
 
 Narrow-mode operating point of the ac testbench at tt
 -----------------------------------------------------

@@ -82,8 +82,7 @@ list (``signoff/pending``).
        chopper) and the outputs while CLK is high in CAL.
      - mc_cal prints CMP of every cycle
      - no wrong decision among the 212 groups of at least 100 uV in the 16
-       samples of mc_cal at tt (schematic, run outside CI of 8a8f01f with
-       gear)
+       samples of mc_cal at tt (schematic, sign-off run of 8c9e7d1)
    * - DR7
      - major
      - A differential-difference CMFB2 is linear over only 71 mV.
@@ -279,5 +278,7 @@ list (``signoff/pending``).
        gear and bound the step at 1 us, because the clock's CAL entry and
        release chains still stopped 2 of 16 trapezoidal samples.
      - mc_cal on 16 samples, psrr on 8
-     - 16 of 16 mc_cal samples at tt run to the end (run outside CI of
-       8a8f01f); psrr in the README
+     - every sample of mc_cal (16) and psrr (8) at tt runs to DONE and to
+       the end of its windows (sign-off run of 8c9e7d1), and two samples of
+       each at ss_cold outside CI; calibration costs about 63 CPU-s per
+       simulated ms (pending)

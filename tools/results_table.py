@@ -85,11 +85,14 @@ def main():
              "| Row | Limit | Where | Figure | Status | View |", "|---|---|---|---|---|---|"]
     for row in rows:
         item = items.get(row["name"])
-        status = STATUS.get(item["status"], item["status"]) if item else "not run"
+        found = [value for value in values if value["row"] == row["name"]]
+        if item:
+            status = STATUS.get(item["status"], item["status"])
+        else:
+            status = "reported" if row.get("stretch") and found else "not run"
         reasons = [reason for key, reason in pending if fnmatch.fnmatch(f"{name}:spec:{row['name']}", key)]
         if reasons:
             status += ", pending"
-        found = [value for value in values if value["row"] == row["name"]]
         for value in found:
             figure = f"{float(value['value']):.4g} {value['unit']}"
             lines.append(f"| {row['name']} | {limit_text(row)} | {value['where']} | {figure} | {status} "
