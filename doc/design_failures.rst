@@ -392,10 +392,14 @@ With the comparator's pacing capacitors (sign-off run of 8c9e7d1) the jump
 is 322 mV, and the output common mode then stays 283 mV above VCMO to the
 end of the run, with the gain at 39.83 dB. vg's common mode leaves the
 release 4.8 mV above its level in CAL and o1 about 15 mV below, and CMFB2
-does not bring the outputs back, so its range at ss_cold is marginal. The
-comparator takes no part in the release, so its capacitors moved the
-release's timing or its charge only indirectly. The cause is not found.
-This is open.
+does not bring the outputs back. CMFB2 senses the outputs through 0.5 pF
+capacitors whose sense node takes its DC level from pseudoresistors, so a
+charge that the release pumps onto that node would shift the regulated
+common mode until the pseudoresistors bleed it away, which takes far longer
+than the run at ss_cold. That is the likely mechanism, but the sense node
+was not saved in these runs, so it is not shown. The comparator takes no
+part in the release, so its capacitors moved the release's timing or its
+charge only indirectly. This is open.
 
 Narrow-mode operating point of the ac testbench at tt
 -----------------------------------------------------
