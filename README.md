@@ -305,5 +305,6 @@ f0a5105 outside CI, and the func figures runs of fe43bf7 through `signoff
 sim` timed by `/usr/bin/time`. The mc_cal figure is one sample of 8a8f01f
 timed outside CI with ngspice's rusage. All were made while up to seven
 other single-thread runs shared the machine, so wall time and CPU time
-agree. The whole CI run of 8c9e7d1 took 28.4 minutes on 8 cores and 194
-CPU-minutes, over the 180 that the plan allows (pending).
+agree. The whole CI runs of 8c9e7d1 and 576a7fe took 28.4 and 23.9 minutes
+on 8 cores and 194 and 177 CPU-minutes, against the 180 that the plan allows
+(pending).
