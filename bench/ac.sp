@@ -37,9 +37,8 @@ VCLK clk 0 {vdd}
 
 * The calibration configuration reaches its operating point only after more
 * Newton and source steps than the defaults allow. Start from gmin stepping
-* (noopiter), because plain Newton iterations from zero led the narrow-mode
-* operating point at tt away from its solution once the comparator gained
-* its pacing capacitors, and every fallback after them failed as well.
+* (noopiter), because plain Newton iterations from zero lose the narrow-mode
+* operating point at tt and no fallback recovers it.
 .option itl1=1000 itl6=200 noopiter
 
 * differential input through 1 kOhm a side
