@@ -10,7 +10,7 @@ SEED ?= 1
 override CORNER := $(patsubst ss,ss_cold,$(patsubst ff,ff_hot,$(CORNER)))
 
 MODES := wide narrow
-CROSSINGS := ff_1v1_hot ss_1v3_cold tt_caps_wcs ss_caps_bcs ff_caps_wcs
+CROSSINGS := ss_1v1_hot ff_1v1_hot ss_1v3_cold tt_caps_wcs ss_caps_bcs ff_caps_wcs
 CORNERS := tt ss_cold ff_hot $(CROSSINGS)
 WIDE := $(if $(filter narrow,$(MODE)),0,1)
 RUN_DIR := build/run

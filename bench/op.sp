@@ -1,6 +1,7 @@
 almslice op: headroom of the slices and stage 2
 .include $ROOT/spice/slice_array.spice
 .include $ROOT/spice/almslice_amp.spice
+.include $ROOT/bench/lib/slice_fixture.inc
 .option method=gear reltol=1e-3 gmin=1e-14
 
 * The operating point at ss_cold needs more Newton and source steps than the
@@ -58,28 +59,72 @@ xrb rba vcmir vrbr 0 pseudores
 VRL rla rbx 0.3
 xrl rla vcmir vrbr 0 pseudores
 
+* stand-alone copies of each slice's devices
+xf0 slice_fixture
+xf1 slice_fixture
+xf2 slice_fixture
+xf3 slice_fixture
+xf4 slice_fixture
+xf5 slice_fixture
+xf6 slice_fixture
+xf7 slice_fixture
+
 .control
 set num_threads=1
 op
+
+* Name each slice from the array down, so that the probes follow the nets of
+* an extracted array, where signoff renames xarray.xs0.dn1 to xarray.xs0_dn1.
+set slice_path = ( xarray.xs0. xarray.xs1. xarray.xs2. xarray.xs3. xarray.xs4. xarray.xs5. xarray.xs6. xarray.xs7. )
+set slice_node = ( gp gn dn1 dn2 dp1 dp2 tail h1 h2 cn tg )
+
+* copy the node voltages of the enabled slices to their fixtures
+set enabled = ( )
+foreach k 0 1 2 3 4 5 6 7
+  let on = v(en{$k}) gt (0.5 * v(vsup))
+  if on
+    set enabled = ( $enabled $k )
+    let index = {$k} + 1
+    set s = $slice_path[$&index]
+    foreach n $slice_node
+      let level = v(xamp.{$s}{$n})
+      alter v.xf{$k}.v{$n} dc = $&level
+    end
+    let level = v(xamp.vcp)
+    alter v.xf{$k}.vcp dc = $&level
+    let level = v(vdd)
+    alter v.xf{$k}.vdd dc = $&level
+    let level = v(flp)
+    alter v.xf{$k}.vflp dc = $&level
+    let level = v(flpb)
+    alter v.xf{$k}.vflpb dc = $&level
+  end
+end
+
+* Solve again with the fixtures biased. They hang on ideal sources, so the
+* amplifier's own solution is the one read above.
+let o1_first = v(xamp.o1p)
+set o1_first = $&o1_first
+op
+let o1_moved_uv = 1e6 * abs(v(xamp.o1p) - $o1_first)
+if o1_moved_uv gt 1
+  echo "error: the second operating point moved o1p by $&o1_moved_uv uV"
+end
 
 * devices of one slice
 set slice_device = ( xmn1 xmn2 xmp1 xmp2 xmc1 xmc2 xmc3 xmc4 xmt )
 set slice_model = ( lv_nmos lv_nmos hv_pmos hv_pmos lv_nmos lv_nmos lv_pmos lv_pmos lv_pmos )
 set slice_group = ( slice_in_n slice_in_n slice_in_p slice_in_p slice_casc_n slice_casc_n slice_casc_p slice_casc_p slice_tail )
 
-* list the enabled slices
-* Compare with gt and lt, because > and < redirect output in a let line.
+* list the fixtures of the enabled slices
 set path = ( )
 set model = ( )
 set group = ( )
-foreach k 0 1 2 3 4 5 6 7
-  let on = v(en{$k}) gt (0.5 * v(vsup))
-  if on
-    foreach i 1 2 3 4 5 6 7 8 9
-      set path = ( $path xamp.xarray.xs{$k}.$slice_device[$i] )
-      set model = ( $model $slice_model[$i] )
-      set group = ( $group $slice_group[$i] )
-    end
+foreach k $enabled
+  foreach i 1 2 3 4 5 6 7 8 9
+    set path = ( $path xf{$k}.$slice_device[$i] )
+    set model = ( $model $slice_model[$i] )
+    set group = ( $group $slice_group[$i] )
   end
 end
 
@@ -126,15 +171,12 @@ echo "3 UT at the run temperature  $&three_ut_mv mV"
 * flip switches that are on
 * A switch counts as on below 10 MOhm, so the off ones drop out.
 let ron_flip_kohm = 0
-foreach k 0 1 2 3 4 5 6 7
-  let on = v(en{$k}) gt (0.5 * v(vsup))
-  if on
-    foreach s xsi1 xsi2 xsi3 xsi4
-      let ron_kohm = 1e-3 / @n.xamp.xarray.xs{$k}.{$s}.nsg13_hv_nmos[gds]
-      if ron_kohm lt 1e4
-        if ron_kohm gt ron_flip_kohm
-          let ron_flip_kohm = ron_kohm
-        end
+foreach k $enabled
+  foreach s xsi1 xsi2 xsi3 xsi4
+    let ron_kohm = 1e-3 / @n.xf{$k}.{$s}.nsg13_hv_nmos[gds]
+    if ron_kohm lt 1e4
+      if ron_kohm gt ron_flip_kohm
+        let ron_flip_kohm = ron_kohm
       end
     end
   end
@@ -168,6 +210,9 @@ foreach g slice_in_n slice_in_p slice_casc_n slice_casc_p slice_tail stage2_n st
     echo "error: no device in group $g"
     let empty = 1
   end
+end
+if o1_moved_uv gt 1
+  let empty = 1
 end
 if empty eq 0
   print vds_margin_min_mv slice_in_n_mv slice_in_p_mv slice_casc_n_mv slice_casc_p_mv slice_tail_mv stage2_n_mv stage2_p_mv
