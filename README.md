@@ -238,6 +238,40 @@ outputs are low until its first step), settling near VCMO within about
 350 us, DONE rising at 1.80 ms, and the 200 mV output sine of the 2 mV input
 from then on.
 
+### Output edge step and output common mode
+
+No row bounds these two effects, but you see them when you sample the output.
+
+At every chopper edge (every 50 us) the output difference steps towards zero
+and recovers within about 15 us. The feedback chopper moves the output plate
+of each 0.197 pF feedback capacitor from one output to the other, so the
+capacitor's charge is shared with the load at each edge. The step is about
+-6 % of the output level plus -0.9 mV with the 4.5 pF loads, and nearly
+halves with the loads doubled:
+
+| Load | Step at -200 mV | Step near 0 mV | Step at +200 mV | Fit |
+|---|---|---|---|---|
+| 4.5 pF | +11.0 mV | -2.3 mV | -11.7 mV | -6.0 % of the level, -0.85 mV |
+| 9 pF | +6.1 mV | -1.7 mV | -6.5 mV | -3.3 % of the level, -0.59 mV |
+
+The figures are the mean peak step over the edges at each level, from the
+func testbench at tt with a 2 mV, 100 Hz input, cut to 7.9 ms and run with
+both loads outside CI (schematic, circuit of c5547e5). Both fits agree with
+2 Cfb / (CL + Cx), where Cx of 2 to 3 pF is the rest of the output node
+(stage 2 and its Miller path). The input chopper is not its cause, because the
+input plate's charge comes through the 1 kOhm source and balances the
+feedback charge at vg. About 1 mV of the step is left 15 us after the edge.
+A sampling ADC should therefore take the output late in each half period.
+
+After calibration the output common mode sits about 20 mV above VCMO at tt,
+with spikes of a few millivolts at each edge (same runs). CMFB1 is a
+proportional loop, so o1's common mode moves with the imbalance between the
+NMOS input currents and the PMOS tails, and CMFB2 passes what remains to the
+outputs. Row cm_error bounds the largest error from the start of
+calibration on in the 20 ms transient at tt (47.97 mV against 50 mV in the
+sign-off run of 8c9e7d1). At ss_cold the common mode sits 283 mV high after
+DONE (see above, pending).
+
 ## Set-up
 
 You need the machine's ngspice 45, Verilator, the IHP SG13G2 kit under
