@@ -39,12 +39,4 @@ XSO2 h1 FLPB VON VSS sg13_lv_nmos w=0.3u l=0.13u  $ straight
 XSO3 h1 FLP VOP VSS sg13_lv_nmos w=0.3u l=0.13u   $ crossed
 XSO4 h2 FLP VON VSS sg13_lv_nmos w=0.3u l=0.13u   $ crossed
 
-* estimated wire loads
-Cw1 gp VSS 2f
-Cw2 gn VSS 2f
-Cw3 h1 VSS 2f
-Cw4 h2 VSS 2f
-Cw5 tail VSS 1f
-Cw6 dn1 VSS 1f
-Cw7 dn2 VSS 1f
 .ends slice

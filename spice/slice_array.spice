@@ -12,9 +12,4 @@ Xs5 VIP VIN VOP VON EN5 ENB5 FLP5 FLPB5 VBP VCP VCN VDD VSS slice
 Xs6 VIP VIN VOP VON EN6 ENB6 FLP6 FLPB6 VBP VCP VCN VDD VSS slice
 Xs7 VIP VIN VOP VON EN7 ENB7 FLP7 FLPB7 VBP VCP VCN VDD VSS slice
 
-* estimated wire loads
-Cw1 VIP VSS 10f
-Cw2 VIN VSS 10f
-Cw3 VOP VSS 10f
-Cw4 VON VSS 10f
 .ends slice_array

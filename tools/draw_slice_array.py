@@ -1,0 +1,436 @@
+# Slice array layout
+import os
+import statistics
+
+import pya
+
+OUT = "build/gds/slice_array.gds"
+SLICES = 8
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0),
+    "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0),
+    "nwell": (31, 0), "tgo": (44, 0), "psd": (14, 0), "m3_pin": (30, 2), "m3_text": (30, 25),
+}
+
+# Routing grid: wires 0.2 um wide on a 0.42 um pitch, vias 0.19 um with 0.05 um end caps
+WIRE = 0.2
+PITCH = 0.42
+CAP = 0.145
+GAP = 0.4
+GATE_Y = -0.43
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("slice_array")
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(cell, name, x1, y1, x2, y2):
+    x1, y1, x2, y2 = (snap(v) for v in (x1, y1, x2, y2))
+    cell.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(cell, name, x, y, half):
+    rect(cell, name, x - half, y - half, x + half, y + half)
+
+
+def bbox(cell, name=None):
+    if name is None:
+        return cell.dbbox()
+    return cell.dbbox_per_layer(layer[name])
+
+
+class Template:
+    """A device cell with its gate contacts and Via1 landings, and its terminals in local um"""
+
+    def __init__(self, cell, pins, well=None):
+        self.cell = cell
+        self.pins = pins
+        box = bbox(cell, "m1") + bbox(cell, "activ") + bbox(cell, "poly")
+        self.left = box.left
+        self.right = box.right
+        self.width = box.right - box.left
+        self.outline = bbox(cell)
+
+
+templates = {}
+
+
+def mos(kind, w, l, ng=1):
+    key = (kind, w, l, ng)
+    if key in templates:
+        return templates[key]
+
+    # place the kit's PCell alone, then wrap it
+    print(f"  PCell {kind} w={w} l={l} ng={ng}", flush=True)
+    device = layout.create_cell(kind, "SG13_dev", {"w": w, "l": l, "ng": str(ng)})
+    if device is None:
+        raise SystemExit(f"no PCell {kind} in SG13_dev")
+    wrapper = layout.create_cell(f"{kind}_{w}_{l}_{ng}".replace(".", "p"))
+    wrapper.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
+
+    strips = sorted({(b.left, b.bottom, b.right, b.top) for b in shapes_of(device, "m1")})
+    fingers = sorted({(b.left, b.bottom, b.right, b.top) for b in shapes_of(device, "poly")})
+    active_bottom = bbox(device, "activ").bottom
+    if abs(active_bottom) > 1e-6:
+        raise SystemExit(f"{kind}: active does not start at y = 0")
+    pins = []
+
+    # source and drain landings at the foot of each strip
+    for index, (x1, y1, x2, _) in enumerate(strips):
+        x = 0.5 * (x1 + x2)
+        y = y1 + CAP
+        rect(wrapper, "m1", x - 0.155, y1, x + 0.155, y1 + 0.31)
+        square(wrapper, "via1", x, y, 0.095)
+        pins.append(("s" if index % 2 == 0 else "d", x, y))
+
+    # gate contacts below the active, beside the drain when the gate is too short for its own track
+    strip_x = [p[1] for p in pins]
+    for x1, y1, x2, _ in fingers:
+        x = 0.5 * (x1 + x2)
+        length = x2 - x1
+        if min(abs(x - s) for s in strip_x) >= 0.41:
+            pad = max(0.3, length)
+            rect(wrapper, "poly", x - pad / 2, GATE_Y - 0.15, x + pad / 2, GATE_Y + 0.15)
+            rect(wrapper, "poly", x1, GATE_Y, x2, y1)
+        else:
+            contact = max(strip_x) + 0.42
+            rect(wrapper, "poly", x1, GATE_Y - 0.15, x2, y1)
+            rect(wrapper, "poly", x1, GATE_Y - 0.15, contact + 0.15, GATE_Y + 0.15)
+            x = contact
+        square(wrapper, "cont", x, GATE_Y, 0.08)
+        square(wrapper, "m1", x, GATE_Y, 0.155)
+        square(wrapper, "via1", x, GATE_Y, 0.095)
+        pins.append(("g", x, GATE_Y))
+
+    template = Template(wrapper, pins)
+    templates[key] = template
+    return template
+
+
+def tap(kind):
+    if kind in templates:
+        return templates[kind]
+    print(f"  PCell {kind}", flush=True)
+    params = {"w": "1u", "l": "1u"} if kind == "ntap1" else {}
+    device = layout.create_cell(kind, "SG13_dev", params)
+    wrapper = layout.create_cell(f"{kind}_wrap")
+    wrapper.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
+    metal = bbox(device, "m1")
+    x = metal.center().x
+    y = metal.bottom + CAP
+    square(wrapper, "via1", x, y, 0.095)
+    template = Template(wrapper, [("t", x, y)])
+    templates[kind] = template
+    return template
+
+
+def shapes_of(cell, name):
+    return [s.dbbox() for s in cell.shapes(layer[name]).each() if s.is_box()]
+
+
+class Row:
+    """Devices on one baseline, whose terminals drop into the channel below"""
+
+    def __init__(self, name):
+        self.name = name
+        self.items = []
+        self.x = 0.0
+        self.pins = []
+        self.y = 0.0
+        self.top = self.bottom = 0.0
+
+    def skip(self, distance):
+        self.x += distance
+
+    def add(self, template, nets, mirror=False, gap=GAP):
+        x = snap(self.x + gap - template.left if self.items else self.x - template.left)
+        self.items.append((template, nets, mirror, x))
+        self.x = x + template.left + template.width
+        return self.items[-1]
+
+    def place(self, y):
+        self.y = y
+        for template, nets, mirror, x in self.items:
+            trans = placement(template, mirror, x, y)
+            top.insert(pya.DCellInstArray(template.cell.cell_index(), trans))
+        self.pins = row_pins(self, y)
+
+
+def placement(template, mirror, x, y):
+    if mirror:
+        return pya.DTrans(pya.DTrans.M90, x + template.left + template.right, y)
+    return pya.DTrans(x, y)
+
+
+def row_pins(row, y):
+    pins = []
+    for template, nets, mirror, x in row.items:
+        trans = placement(template, mirror, x, y)
+        for role, px, py in template.pins:
+            point = trans * pya.DPoint(px, py)
+            pins.append((nets[role], point.x, point.y))
+    return pins
+
+
+# Netlist of one slice, device by device
+def slice_nets(k):
+    def net(name):
+        return f"s{k}_{name}"
+    return {
+        "VIP": "VIP", "VIN": "VIN", "VOP": "VOP", "VON": "VON", "VBP": "VBP", "VCP": "VCP",
+        "VCN": "VCN", "VDD": "VDD", "VSS": "VSS", "EN": f"EN{k}", "ENB": f"ENB{k}",
+        "FLP": f"FLP{k}", "FLPB": f"FLPB{k}",
+        **{name: net(name) for name in
+           ("gp", "gn", "dn1", "dn2", "dp1", "dp2", "tail", "h1", "h2", "cn", "tg")},
+    }
+
+
+def terminals(drain, gate, source):
+    return {"d": drain, "g": gate, "s": source}
+
+
+print("drawing slice_array", flush=True)
+nets = [slice_nets(k) for k in range(SLICES)]
+
+# PMOS input islands: one unit of each input of one slice per well
+print("PMOS input islands", flush=True)
+pmos_unit = mos("pmosHV", "3u", "4u")
+ntap = tap("ntap1")
+row_p = Row("pmos")
+islands = []
+order = list(range(SLICES)) + list(reversed(range(SLICES)))
+slots = [None] + order + [None]
+for position, k in enumerate(slots):
+    if position:
+        row_p.skip(1.8 + 1.24)
+    start = row_p.x
+    mirrored = position > len(slots) // 2 - 1
+    if k is None:
+        well = "VDD"
+        first = second = terminals("VDD", "VDD", "VDD")
+    else:
+        n = nets[k]
+        well = n["tail"]
+        first = terminals(n["dp1"], n["gp"], n["tail"])
+        second = terminals(n["dp2"], n["gn"], n["tail"])
+        if mirrored:
+            first, second = second, first
+    row_p.add(pmos_unit, first, mirror=mirrored, gap=0)
+    row_p.add(ntap, {"t": well}, gap=0.7)
+    row_p.add(pmos_unit, second, mirror=mirrored, gap=0.7)
+    islands.append((start, row_p.x, well))
+
+# NMOS inputs, flip switches and the thin NMOS of each slice
+print("NMOS row", flush=True)
+nmos_unit = mos("nmos", "1u", "1u")
+ptap = tap("ptap1")
+row_n = Row("nmos")
+row_n.add(ptap, {"t": "VSS"})
+core = []
+for k in range(SLICES):
+    core += [("dn1", k), ("dn2", k)]
+core = core + list(reversed(core))
+units = [None, None] + core + [None, None]
+for position, slot in enumerate(units):
+    if position and position % 9 == 0:
+        row_n.add(ptap, {"t": "VSS"}, gap=0.8)
+        gap = 0.8
+    else:
+        gap = 0.8 if position == 0 else GAP
+    if slot is None:
+        pins = terminals("VSS", "VSS", "VSS")
+    else:
+        name, k = slot
+        n = nets[k]
+        pins = terminals(n[name], n["gp"] if name == "dn1" else n["gn"], "VSS")
+    row_n.add(nmos_unit, pins, mirror=position >= len(units) // 2, gap=gap)
+row_n.add(ptap, {"t": "VSS"}, gap=0.8)
+
+switch = mos("nmosHV", "1u", "0.45u")
+row_n.skip(1.2)
+tgo_start = row_n.x
+row_n.add(ptap, {"t": "VSS"})
+for k in range(SLICES):
+    n = nets[k]
+    row_n.add(switch, terminals("VIP", n["FLPB"], n["gp"]), gap=0.6)
+    row_n.add(switch, terminals("VIN", n["FLPB"], n["gn"]), gap=0.6)
+    row_n.add(switch, terminals("VIP", n["FLP"], n["gn"]), gap=0.6)
+    row_n.add(switch, terminals("VIN", n["FLP"], n["gp"]), gap=0.6)
+    if k % 2 == 1:
+        row_n.add(ptap, {"t": "VSS"}, gap=0.8)
+tgo_end = row_n.x
+row_n.skip(1.2)
+
+cascode_n = mos("nmos", "1u", "1u")
+enable_n = mos("nmos", "0.15u", "0.13u")
+output_switch = mos("nmos", "0.3u", "0.13u")
+for k in range(SLICES):
+    n = nets[k]
+    row_n.add(cascode_n, terminals(n["h1"], n["cn"], n["dn1"]), gap=0.8)
+    row_n.add(cascode_n, terminals(n["h2"], n["cn"], n["dn2"]))
+    row_n.add(enable_n, terminals(n["tg"], n["EN"], "VBP"))
+    row_n.add(enable_n, terminals(n["cn"], n["EN"], "VCN"))
+    row_n.add(enable_n, terminals(n["cn"], n["ENB"], "VSS"))
+    row_n.add(output_switch, terminals(n["h2"], n["FLPB"], "VOP"))
+    row_n.add(output_switch, terminals(n["h1"], n["FLPB"], "VON"))
+    row_n.add(output_switch, terminals(n["h1"], n["FLP"], "VOP"))
+    row_n.add(output_switch, terminals(n["h2"], n["FLP"], "VON"))
+    row_n.add(ptap, {"t": "VSS"}, gap=0.8)
+
+# Thin PMOS of each slice in one well on VDD
+print("PMOS row", flush=True)
+cascode_p = mos("pmos", "4u", "1u")
+tail = mos("pmos", "2u", "2u", 4)
+enable_p = mos("pmos", "0.15u", "0.13u")
+row_q = Row("pmos_thin")
+psd_groups = []
+row_q.add(ntap, {"t": "VDD"})
+for k in range(SLICES):
+    n = nets[k]
+    psd_groups.append([
+        row_q.add(cascode_p, terminals(n["h1"], "VCP", n["dp1"]), gap=0.7),
+        row_q.add(cascode_p, terminals(n["h2"], "VCP", n["dp2"])),
+        row_q.add(tail, terminals(n["tail"], n["tg"], "VDD")),
+        row_q.add(enable_p, terminals(n["tg"], n["ENB"], "VBP")),
+        row_q.add(enable_p, terminals(n["tg"], n["EN"], "VDD")),
+        row_q.add(enable_p, terminals(n["cn"], n["ENB"], "VCN"))])
+    row_q.add(ntap, {"t": "VDD"}, gap=0.7)
+
+rows = [row_p, row_n, row_q]
+
+# Channels: one M3 track set under each row, left-edge packed
+print("routing", flush=True)
+
+
+for row in rows:
+    row.top = max(t.outline.top for t, _, _, _ in row.items)
+    row.bottom = min(t.outline.bottom for t, _, _, _ in row.items)
+width = max(row.x for row in rows)
+
+# nets of each channel, from the terminals' x alone
+pins_by_row = [row_pins(row, 0.0) for row in rows]
+rows_of_net = {}
+for index, pins in enumerate(pins_by_row):
+    for net, x, _ in pins:
+        rows_of_net.setdefault(net, set()).add(index)
+
+# Metal4 risers for nets in more than one channel
+risers = {}
+taken = set()
+for net in sorted(rows_of_net, key=lambda n: (-len(rows_of_net[n]), n)):
+    if len(rows_of_net[net]) < 2:
+        continue
+    spans = []
+    for pins in pins_by_row:
+        xs = [x for n, x, _ in pins if n == net]
+        if xs:
+            spans.append((min(xs), max(xs)))
+
+    # the riser goes where it stretches the tracks least
+    def stretch(x):
+        return sum(max(0.0, low - x, x - high) for low, high in spans)
+    best = min((x for span in spans for x in span), key=stretch)
+    slot = round(best / PITCH)
+    for step in range(2000):
+        for candidate in (slot + step, slot - step):
+            if candidate not in taken and 0 <= candidate * PITCH <= width:
+                break
+        else:
+            continue
+        break
+    taken.add(candidate)
+    risers[net] = candidate * PITCH
+
+
+def pack(pins, index):
+    spans = {}
+    for net, x, _ in pins:
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+    for net, x in risers.items():
+        if index in rows_of_net[net]:
+            low, high = spans[net]
+            spans[net] = (min(low, x), max(high, x))
+    # stretch lone landings to the Metal3 minimum area
+    for net, (low, high) in spans.items():
+        if high - low < 0.6:
+            middle = 0.5 * (low + high)
+            spans[net] = (middle - 0.3, middle + 0.3)
+    tracks = []
+    assigned = {}
+    for net, (low, high) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
+        for number, end in enumerate(tracks):
+            if end + 2 * CAP + 0.25 <= low:
+                tracks[number] = high
+                assigned[net] = number
+                break
+        else:
+            tracks.append(high)
+            assigned[net] = len(tracks) - 1
+    return spans, assigned, len(tracks)
+
+
+track_y = {}
+y = 0.0
+for index, row in enumerate(rows):
+    y -= row.top
+    row.place(y)
+    spans, assigned, count = pack(row.pins, index)
+    first = y + row.bottom - 0.6
+    print(f"  row {row.name}: {len(row.items)} cells, {row.x:.1f} um wide, {count} tracks", flush=True)
+
+    # Metal2 drops and Metal3 tracks
+    for net, (low, high) in spans.items():
+        level = first - assigned[net] * PITCH
+        track_y[(index, net)] = level
+        rect(top, "m3", low - CAP, level - WIRE / 2, high + CAP, level + WIRE / 2)
+    for net, x, py in row.pins:
+        level = track_y[(index, net)]
+        rect(top, "m2", x - WIRE / 2, level - CAP, x + WIRE / 2, py + CAP)
+        square(top, "via2", x, level, 0.095)
+    y = first - (count - 1) * PITCH - 0.6
+
+# Metal4 risers between channels
+for net, x in risers.items():
+    levels = [track_y[(index, net)] for index in rows_of_net[net]]
+    rect(top, "m4", x - WIRE / 2, min(levels) - CAP, x + WIRE / 2, max(levels) + CAP)
+    for level in levels:
+        square(top, "via3", x, level, 0.095)
+
+# Wells, thick oxide and implants
+print("wells", flush=True)
+for start, end, _ in islands:
+    rect(top, "nwell", start - 0.62, rows[0].y - 0.62, end + 0.62, rows[0].y + 3.62)
+    rect(top, "tgo", start - 0.62, rows[0].y - 0.62, end + 0.62, rows[0].y + 3.62)
+rect(top, "tgo", tgo_start - 0.3, rows[1].y - 0.9, tgo_end + 0.3, rows[1].y + 1.52)
+q = rows[2]
+rect(top, "nwell", -0.5, q.y + q.bottom - 0.3, q.x + 0.5, q.y + q.top)
+for group in psd_groups:
+    implant = pya.DBox()
+    for template, _, mirror, x in group:
+        implant += placement(template, mirror, x, q.y) * bbox(template.cell, "psd")
+    rect(top, "psd", implant.left, implant.bottom, implant.right, implant.top)
+
+# Port labels on the Metal3 tracks
+ports = ["VIP", "VIN", "VOP", "VON"] + [f"EN{k}" for k in range(SLICES)] + \
+    [f"ENB{k}" for k in range(SLICES)] + [f"FLP{k}" for k in range(SLICES)] + \
+    [f"FLPB{k}" for k in range(SLICES)] + ["VBP", "VCP", "VCN", "VDD", "VSS"]
+for port in ports:
+    index = min(i for i in rows_of_net[port])
+    level = track_y[(index, port)]
+    x = min(px for n, px, _ in rows[index].pins if n == port)
+    rect(top, "m3_pin", x - 0.1, level - 0.1, x + 0.1, level + 0.1)
+    top.shapes(layer["m3_text"]).insert(pya.DText(port, pya.DTrans(x, level)))
+
+box = top.dbbox()
+print(f"slice_array: {box.width():.2f} x {box.height():.2f} um, {box.area():.0f} um2", flush=True)
+os.makedirs(os.path.dirname(OUT), exist_ok=True)
+layout.write(OUT)
+print(f"wrote {OUT}", flush=True)
