@@ -199,35 +199,49 @@ def terminals(drain, gate, source):
 print("drawing slice_array", flush=True)
 nets = [slice_nets(k) for k in range(SLICES)]
 
-# PMOS input islands: one unit of each input of one slice per well
+# PMOS input islands: one unit of each input of one slice per well, stacked, with the upper unit
+# shifted by 0.5 um so that the two units' Metal2 drops never share a track
+def island():
+    unit = mos("pmosHV", "3u", "4u")
+    well_tap = tap("ntap1")
+    wrapper = layout.create_cell("pmos_island")
+    pins = []
+    for level, (dx, dy) in (("1", (0.0, 0.0)), ("2", (0.5, 4.0))):
+        wrapper.insert(pya.DCellInstArray(unit.cell.cell_index(), pya.DTrans(dx, dy)))
+        pins += [(role + level, x + dx, y + dy) for role, x, y in unit.pins]
+    tap_x = 0.5 + unit.right + 0.7 - well_tap.left
+    wrapper.insert(pya.DCellInstArray(well_tap.cell.cell_index(), pya.DTrans(tap_x, 0.0)))
+    pins += [(role, x + tap_x, y) for role, x, y in well_tap.pins]
+    implant = bbox(unit.cell, "psd")
+    rect(wrapper, "psd", implant.left, implant.bottom, implant.right + 0.5, implant.top + 4.0)
+    active = bbox(wrapper, "activ")
+    for name in ("nwell", "tgo"):
+        rect(wrapper, name, active.left - 0.62, active.bottom - 0.62, active.right + 0.62, active.top + 0.62)
+    return Template(wrapper, pins)
+
+
+def unit_pins(level, drain, gate, source):
+    return {"d" + level: drain, "g" + level: gate, "s" + level: source}
+
+
 print("PMOS input islands", flush=True)
-pmos_unit = mos("pmosHV", "3u", "4u")
-ntap = tap("ntap1")
+pmos_island = island()
 row_p = Row("pmos")
-islands = []
 order = list(range(SLICES)) + list(reversed(range(SLICES)))
 slots = [None] + order + [None]
 for position, k in enumerate(slots):
-    if position:
-        row_p.skip(1.8 + 1.24)
-    start = row_p.x
-    mirrored = position > len(slots) // 2 - 1
+    mirrored = position >= len(slots) // 2
     if k is None:
-        well = "VDD"
-        first = second = terminals("VDD", "VDD", "VDD")
+        pins = {role: "VDD" for role in ("d1", "g1", "s1", "d2", "g2", "s2", "t")}
     else:
         n = nets[k]
-        well = n["tail"]
-        first = terminals(n["dp1"], n["gp"], n["tail"])
-        second = terminals(n["dp2"], n["gn"], n["tail"])
-        if mirrored:
-            first, second = second, first
-    row_p.add(pmos_unit, first, mirror=mirrored, gap=0)
-    row_p.add(ntap, {"t": well}, gap=0.7)
-    row_p.add(pmos_unit, second, mirror=mirrored, gap=0.7)
-    islands.append((start, row_p.x, well))
+        first = ("1", "2") if not mirrored else ("2", "1")
+        pins = {"t": n["tail"],
+                **unit_pins(first[0], n["dp1"], n["gp"], n["tail"]),
+                **unit_pins(first[1], n["dp2"], n["gn"], n["tail"])}
+    row_p.add(pmos_island, pins, mirror=mirrored, gap=1.8 + 1.24)
 
-# NMOS inputs, flip switches and the thin NMOS of each slice
+# NMOS inputs and flip switches
 print("NMOS row", flush=True)
 nmos_unit = mos("nmos", "1u", "1u")
 ptap = tap("ptap1")
@@ -266,53 +280,64 @@ for k in range(SLICES):
     if k % 2 == 1:
         row_n.add(ptap, {"t": "VSS"}, gap=0.8)
 tgo_end = row_n.x
-row_n.skip(1.2)
 
+# Cascodes, tails and enables in one column per slice, thin NMOS above thin PMOS
+print("slice columns", flush=True)
 cascode_n = mos("nmos", "1u", "1u")
 enable_n = mos("nmos", "0.15u", "0.13u")
 output_switch = mos("nmos", "0.3u", "0.13u")
-for k in range(SLICES):
-    n = nets[k]
-    row_n.add(cascode_n, terminals(n["h1"], n["cn"], n["dn1"]), gap=0.8)
-    row_n.add(cascode_n, terminals(n["h2"], n["cn"], n["dn2"]))
-    row_n.add(enable_n, terminals(n["tg"], n["EN"], "VBP"))
-    row_n.add(enable_n, terminals(n["cn"], n["EN"], "VCN"))
-    row_n.add(enable_n, terminals(n["cn"], n["ENB"], "VSS"))
-    row_n.add(output_switch, terminals(n["h2"], n["FLPB"], "VOP"))
-    row_n.add(output_switch, terminals(n["h1"], n["FLPB"], "VON"))
-    row_n.add(output_switch, terminals(n["h1"], n["FLP"], "VOP"))
-    row_n.add(output_switch, terminals(n["h2"], n["FLP"], "VON"))
-    row_n.add(ptap, {"t": "VSS"}, gap=0.8)
-
-# Thin PMOS of each slice in one well on VDD
-print("PMOS row", flush=True)
 cascode_p = mos("pmos", "4u", "1u")
 tail = mos("pmos", "2u", "2u", 4)
 enable_p = mos("pmos", "0.15u", "0.13u")
+ntap = tap("ntap1")
+row_m = Row("nmos_thin")
 row_q = Row("pmos_thin")
-psd_groups = []
-row_q.add(ntap, {"t": "VDD"})
+COLUMN = 22.0
 for k in range(SLICES):
     n = nets[k]
-    psd_groups.append([
-        row_q.add(cascode_p, terminals(n["h1"], "VCP", n["dp1"]), gap=0.7),
-        row_q.add(cascode_p, terminals(n["h2"], "VCP", n["dp2"])),
-        row_q.add(tail, terminals(n["tail"], n["tg"], "VDD")),
-        row_q.add(enable_p, terminals(n["tg"], n["ENB"], "VBP")),
-        row_q.add(enable_p, terminals(n["tg"], n["EN"], "VDD")),
-        row_q.add(enable_p, terminals(n["cn"], n["ENB"], "VCN"))])
-    row_q.add(ntap, {"t": "VDD"}, gap=0.7)
+    for row in (row_m, row_q):
+        if row.x > k * COLUMN:
+            raise SystemExit(f"slice column {k} overlaps in row {row.name}")
+        row.x = k * COLUMN
+    row_m.add(ptap, {"t": "VSS"})
+    row_m.add(cascode_n, terminals(n["h1"], n["cn"], n["dn1"]), gap=0.8)
+    row_m.add(cascode_n, terminals(n["h2"], n["cn"], n["dn2"]))
+    row_m.add(enable_n, terminals(n["tg"], n["EN"], "VBP"))
+    row_m.add(enable_n, terminals(n["cn"], n["EN"], "VCN"))
+    row_m.add(enable_n, terminals(n["cn"], n["ENB"], "VSS"))
+    row_m.add(output_switch, terminals(n["h2"], n["FLPB"], "VOP"))
+    row_m.add(output_switch, terminals(n["h1"], n["FLPB"], "VON"))
+    row_m.add(output_switch, terminals(n["h1"], n["FLP"], "VOP"))
+    row_m.add(output_switch, terminals(n["h2"], n["FLP"], "VON"))
+    row_q.add(ntap, {"t": "VDD"})
+    row_q.add(cascode_p, terminals(n["h1"], "VCP", n["dp1"]), gap=0.7)
+    row_q.add(cascode_p, terminals(n["h2"], "VCP", n["dp2"]))
+    row_q.add(tail, terminals(n["tail"], n["tg"], "VDD"))
+    row_q.add(enable_p, terminals(n["tg"], n["ENB"], "VBP"))
+    row_q.add(enable_p, terminals(n["tg"], n["EN"], "VDD"))
+    row_q.add(enable_p, terminals(n["cn"], n["ENB"], "VCN"))
+row_m.add(ptap, {"t": "VSS"}, gap=0.8)
+row_q.add(ntap, {"t": "VDD"}, gap=0.7)
 
-rows = [row_p, row_n, row_q]
+rows = [row_p, row_n, row_m, row_q]
+
+# centre the rows on the widest
+width = max(row.x for row in rows)
+for row in rows:
+    shift = snap((width - row.x) / 2)
+    row.items = [(template, nets_, mirror, x + shift) for template, nets_, mirror, x in row.items]
+    row.x += shift
+    if row is row_n:
+        tgo_start += shift
+        tgo_end += shift
+pmos_items = [item for item in row_q.items if item[0] is not ntap]
+psd_groups = [pmos_items[6 * k:6 * k + 6] for k in range(SLICES)]
 
 # Channels: one M3 track set under each row, left-edge packed
 print("routing", flush=True)
-
-
 for row in rows:
     row.top = max(t.outline.top for t, _, _, _ in row.items)
     row.bottom = min(t.outline.bottom for t, _, _, _ in row.items)
-width = max(row.x for row in rows)
 
 # nets of each channel, from the terminals' x alone
 pins_by_row = [row_pins(row, 0.0) for row in rows]
@@ -406,16 +431,15 @@ for net, x in risers.items():
 
 # Wells, thick oxide and implants
 print("wells", flush=True)
-for start, end, _ in islands:
-    rect(top, "nwell", start - 0.62, rows[0].y - 0.62, end + 0.62, rows[0].y + 3.62)
-    rect(top, "tgo", start - 0.62, rows[0].y - 0.62, end + 0.62, rows[0].y + 3.62)
-rect(top, "tgo", tgo_start - 0.3, rows[1].y - 0.9, tgo_end + 0.3, rows[1].y + 1.52)
-q = rows[2]
-rect(top, "nwell", -0.5, q.y + q.bottom - 0.3, q.x + 0.5, q.y + q.top)
+rect(top, "tgo", tgo_start - 0.3, row_n.y - 0.9, tgo_end + 0.3, row_n.y + 1.52)
+well = pya.DBox()
+for template, _, mirror, x in row_q.items:
+    well += placement(template, mirror, x, row_q.y) * template.outline
+rect(top, "nwell", well.left, row_q.y + row_q.bottom - 0.3, well.right, row_q.y + row_q.top)
 for group in psd_groups:
     implant = pya.DBox()
     for template, _, mirror, x in group:
-        implant += placement(template, mirror, x, q.y) * bbox(template.cell, "psd")
+        implant += placement(template, mirror, x, row_q.y) * bbox(template.cell, "psd")
     rect(top, "psd", implant.left, implant.bottom, implant.right, implant.top)
 
 # Port labels on the Metal3 tracks
