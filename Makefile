@@ -93,8 +93,24 @@ psrr: bench/psrr.sp cosim
 bench/%.sp:
 	@echo "missing deck $@" >&2; exit 1
 
+# Draw the slice array with the kit's PCells, which load only inside KLayout.
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r tools/draw_slice_array.py
+
+# capacitance extraction of the array, and its wiring capacitance
+pex: layout
+	$(SIGNOFF) extract signoff/slice_array.toml slice_array
+	$(PYTHON) tools/wiring_capacitance.py build/extracted/slice_array.spice
+
+# layout picture for the README
+.PHONY: layout-plot
+layout-plot: layout
+	$${PYTHON_EXE:-$(PYTHON)} tools/plot_layout.py build/gds/slice_array.gds doc/slice_array_layout.png
+
 # targets to come
-layout pex model-check cal-stats:
+model-check cal-stats:
 	@echo "$@: not built yet"; exit 1
 
 # the generated CLK source of the transient testbenches
@@ -107,12 +123,13 @@ clock-pwl:
 measure-tests:
 	$(PYTHON) tests/run_measure_tests.py
 	$(PYTHON) tests/run_waveform_tests.py
+	$(PYTHON) tests/run_pex_tests.py
 	@mkdir -p build
 	$(PYTHON) tools/clock_pwl.py --out build/clock_pwl.inc
 	cmp build/clock_pwl.inc bench/lib/clock_pwl.inc
 
-# signoff on every configuration
-test: measure-tests cosim
+# signoff on every configuration, the array's after its layout is drawn
+test: measure-tests cosim layout
 ifeq ($(SIGNOFF_CONFIGS),)
 	@echo "test: no signoff configuration in signoff/" >&2; exit 1
 else
