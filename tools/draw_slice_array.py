@@ -19,6 +19,7 @@ PITCH = 0.42
 CAP = 0.145
 GAP = 0.4
 GATE_Y = -0.43
+WELL_SPACE = 1.8
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -49,7 +50,7 @@ def bbox(cell, name=None):
 class Template:
     """A device cell with its gate contacts and Via1 landings, and its terminals in local um"""
 
-    def __init__(self, cell, pins, well=None):
+    def __init__(self, cell, pins):
         self.cell = cell
         self.pins = pins
         box = bbox(cell, "m1") + bbox(cell, "activ") + bbox(cell, "poly")
@@ -82,7 +83,7 @@ def mos(kind, w, l, ng=1):
         raise SystemExit(f"{kind}: active does not start at y = 0")
     pins = []
 
-    # source and drain landings at the foot of each strip
+    # land Via1 at the foot of each source and drain strip
     for index, (x1, y1, x2, _) in enumerate(strips):
         x = 0.5 * (x1 + x2)
         y = y1 + CAP
@@ -90,7 +91,7 @@ def mos(kind, w, l, ng=1):
         square(wrapper, "via1", x, y, 0.095)
         pins.append(("s" if index % 2 == 0 else "d", x, y))
 
-    # gate contacts below the active, beside the drain when the gate is too short for its own track
+    # contact each gate below the active, beside the drain when the gate is too short for a drop of its own
     strip_x = [p[1] for p in pins]
     for x1, y1, x2, _ in fingers:
         x = 0.5 * (x1 + x2)
@@ -179,7 +180,7 @@ def row_pins(row, y):
     return pins
 
 
-# Netlist of one slice, device by device
+# nets of one slice
 def slice_nets(k):
     def net(name):
         return f"s{k}_{name}"
@@ -224,6 +225,8 @@ def unit_pins(level, drain, gate, source):
     return {"d" + level: drain, "g" + level: gate, "s" + level: source}
 
 
+# Slices run 0 to 7 and back between two dummy islands. The right half is mirrored and has
+# its two units swapped, so each input's two units are point-symmetric about the array centre.
 print("PMOS input islands", flush=True)
 pmos_island = island()
 row_p = Row("pmos")
@@ -239,7 +242,7 @@ for position, k in enumerate(slots):
         pins = {"t": n["tail"],
                 **unit_pins(first[0], n["dp1"], n["gp"], n["tail"]),
                 **unit_pins(first[1], n["dp2"], n["gn"], n["tail"])}
-    row_p.add(pmos_island, pins, mirror=mirrored, gap=1.8 + 1.24)
+    row_p.add(pmos_island, pins, mirror=mirrored, gap=WELL_SPACE + 2 * 0.62)
 
 # NMOS inputs and flip switches
 print("NMOS row", flush=True)
@@ -250,6 +253,7 @@ row_n.add(ptap, {"t": "VSS"})
 core = []
 for k in range(SLICES):
     core += [("dn1", k), ("dn2", k)]
+# mirror the unit order about the centre, with two dummies at each end and taps every nine units
 core = core + list(reversed(core))
 units = [None, None] + core + [None, None]
 for position, slot in enumerate(units):
@@ -321,7 +325,7 @@ row_q.add(ntap, {"t": "VDD"}, gap=0.7)
 
 rows = [row_p, row_n, row_m, row_q]
 
-# centre the rows on the widest
+# Centre the rows on the widest
 width = max(row.x for row in rows)
 for row in rows:
     shift = snap((width - row.x) / 2)
@@ -333,20 +337,20 @@ for row in rows:
 pmos_items = [item for item in row_q.items if item[0] is not ntap]
 psd_groups = [pmos_items[6 * k:6 * k + 6] for k in range(SLICES)]
 
-# Channels: one M3 track set under each row, left-edge packed
+# Route each row into a channel of Metal3 tracks below it, packed by left edge
 print("routing", flush=True)
 for row in rows:
     row.top = max(t.outline.top for t, _, _, _ in row.items)
     row.bottom = min(t.outline.bottom for t, _, _, _ in row.items)
 
-# nets of each channel, from the terminals' x alone
+# Find the channels of each net from the terminals' x alone
 pins_by_row = [row_pins(row, 0.0) for row in rows]
 rows_of_net = {}
 for index, pins in enumerate(pins_by_row):
     for net, x, _ in pins:
         rows_of_net.setdefault(net, set()).add(index)
 
-# Metal4 risers for nets in more than one channel
+# Give each net in more than one channel a Metal4 riser of its own
 risers = {}
 taken = set()
 for net in sorted(rows_of_net, key=lambda n: (-len(rows_of_net[n]), n)):
@@ -411,7 +415,7 @@ for index, row in enumerate(rows):
     first = y + row.bottom - 0.6
     print(f"  row {row.name}: {len(row.items)} cells, {row.x:.1f} um wide, {count} tracks", flush=True)
 
-    # Metal2 drops and Metal3 tracks
+    # draw the Metal2 drops and Metal3 tracks
     for net, (low, high) in spans.items():
         level = first - assigned[net] * PITCH
         track_y[(index, net)] = level
@@ -422,14 +426,14 @@ for index, row in enumerate(rows):
         square(top, "via2", x, level, 0.095)
     y = first - (count - 1) * PITCH - 0.6
 
-# Metal4 risers between channels
+# Join the channels of each net on its riser
 for net, x in risers.items():
     levels = [track_y[(index, net)] for index in rows_of_net[net]]
     rect(top, "m4", x - WIRE / 2, min(levels) - CAP, x + WIRE / 2, max(levels) + CAP)
     for level in levels:
         square(top, "via3", x, level, 0.095)
 
-# Wells, thick oxide and implants
+# Cover the flip switches with thick oxide, the thin PMOS with one well on VDD
 print("wells", flush=True)
 rect(top, "tgo", tgo_start - 0.3, row_n.y - 0.9, tgo_end + 0.3, row_n.y + 1.52)
 well = pya.DBox()
@@ -442,7 +446,7 @@ for group in psd_groups:
         implant += placement(template, mirror, x, row_q.y) * bbox(template.cell, "psd")
     rect(top, "psd", implant.left, implant.bottom, implant.right, implant.top)
 
-# Port labels on the Metal3 tracks
+# Label each port on its Metal3 track
 ports = ["VIP", "VIN", "VOP", "VON"] + [f"EN{k}" for k in range(SLICES)] + \
     [f"ENB{k}" for k in range(SLICES)] + [f"FLP{k}" for k in range(SLICES)] + \
     [f"FLPB{k}" for k in range(SLICES)] + ["VBP", "VCP", "VCN", "VDD", "VSS"]
