@@ -414,3 +414,41 @@ iterations decided it. The testbench now starts from gmin stepping
 figures as before (40.03 dB, 213.8 Hz and 87.22 deg at tt in narrow mode),
 except those of the calibration configuration at ss_cold, which did not
 converge before either.
+
+Slice array layout
+------------------
+
+The notes below were met while the slice array was drawn. DRC, LVS and the
+extraction were run through the array's own configuration.
+
+**Implant notches in the thin PMOS row.** The first drawing covered each
+slice's thin PMOS with a pSD rectangle sized from a fixed 0.18 um margin. The
+PCells of the 0.15 um devices reach 0.04 um past it, so a notch of 0.04 um
+was left at the end of each slice's group (pSD.b, 0.31 um, eight places). The
+group's implant is now the bounding box of the PCells' own pSD.
+
+**Metal1 landings under the minimum area.** The Via1 landings at the foot of
+the source and drain strips were 0.29 um squares. On the 0.15 um and 0.3 um
+wide devices the strip lies inside the landing, so the metal was 0.084 um2
+against 0.09 um2 (M1.d, 160 places). The landings are now 0.31 um squares.
+
+**Metal3 off the 5 nm grid.** A net with a single terminal in a channel got a
+short track centred between two coordinates, which put its ends off the
+5 nm drawing grid (44 places). Every coordinate and every device origin is
+now snapped to 5 nm.
+
+**First floorplan at 19,456 um2.** The first cut set the PMOS islands side
+by side in one 263 um row and the thin devices of all slices in two rows
+whose slices did not line up, so the Metal3 tracks ran the whole width and
+the channels took 37 to 49 tracks. The two units of an island are now stacked
+(the upper one shifted by 0.5 um so that their Metal2 drops stay apart), and
+each slice's thin NMOS and thin PMOS share one 22 um column. The array
+measures 177.4 by 67.1 um (11,908 um2).
+
+**Calibration operating point on the extracted array.** In a copy of the
+models configuration that simulates the extracted array, the ac testbench at
+tt found its operating points in normal operation and with one slice in
+calibration, but not with four slices (gmin stepping, source stepping and
+the transient fallback all failed, and the run hit its 8-minute time-out).
+The extraction adds no DC path, so the start of the iterations is again the
+likely cause, as in the narrow-mode failure above. This is open.
