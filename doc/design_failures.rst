@@ -445,10 +445,15 @@ the channels took 37 to 49 tracks. The two units of an island are now stacked
 each slice's thin NMOS and thin PMOS share one 22 um column. The array
 measures 177.4 by 67.1 um (11,908 um2).
 
-**Calibration operating point on the extracted array.** In a copy of the
-models configuration that simulates the extracted array, the ac testbench at
-tt found its operating points in normal operation and with one slice in
-calibration, but not with four slices (gmin stepping, source stepping and
-the transient fallback all failed, and the run hit its 8-minute time-out).
-The extraction adds no DC path, so the start of the iterations is again the
-likely cause, as in the narrow-mode failure above. This is open.
+**Calibration operating point without the estimated wire loads.** In a copy
+of the models configuration that simulates the extracted array, the ac
+testbench at tt found its operating points in normal operation and with one
+slice in calibration, but not with four slices: gmin stepping, source
+stepping and the transient fallback all failed, and the run hit its 8-minute
+time-out. The same deck run directly in ngspice gave the same failure with
+the schematic array once its estimated wire loads were removed, converged
+with them (71.25 deg for CMFB1), and converged on the extracted array with
+its capacitors removed (70.10 deg). Capacitors carry no DC current, so they
+change only the order in which the solver works through the matrix, and the
+operating point of the four-slice calibration configuration is marginal at
+tt as it already was at ss_cold. This is open.
