@@ -453,7 +453,7 @@ stepping and the transient fallback all failed, and the run hit its 8-minute
 time-out. The same deck run directly in ngspice gave the same failure with
 the schematic array once its estimated wire loads were removed, converged
 with them (71.25 deg for CMFB1), and converged on the extracted array with
-its capacitors removed (70.10 deg). Capacitors carry no DC current, so they
-change only the order in which the solver works through the matrix, and the
-operating point of the four-slice calibration configuration is marginal at
-tt as it already was at ss_cold. This is open.
+its capacitors removed (70.10 deg). Capacitors carry no DC current, so the
+likely cause is the order in which the solver works through the matrix, and
+the operating point of the four-slice calibration configuration is marginal
+at tt, as it already was at ss_cold. This is open.
