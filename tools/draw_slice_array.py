@@ -1,6 +1,5 @@
 # Slice array layout
 import os
-import statistics
 
 import pya
 
@@ -367,13 +366,8 @@ for net in sorted(rows_of_net, key=lambda n: (-len(rows_of_net[n]), n)):
         return sum(max(0.0, low - x, x - high) for low, high in spans)
     best = min((x for span in spans for x in span), key=stretch)
     slot = round(best / PITCH)
-    for step in range(2000):
-        for candidate in (slot + step, slot - step):
-            if candidate not in taken and 0 <= candidate * PITCH <= width:
-                break
-        else:
-            continue
-        break
+    nearest = sorted(range(int(width / PITCH) + 1), key=lambda c: (abs(c - slot), -c))
+    candidate = next(c for c in nearest if c not in taken)
     taken.add(candidate)
     risers[net] = candidate * PITCH
 
