@@ -1,5 +1,6 @@
 # Slice array layout
 import os
+import sys
 
 import pya
 
@@ -25,6 +26,12 @@ layout.dbu = 0.001
 layout.technology_name = "sg13g2"
 top = layout.create_cell("slice_array")
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def fail(message):
+    # KLayout returns 0 for a SystemExit that carries a message, so exit with a number
+    print(f"draw_slice_array: {message}", file=sys.stderr, flush=True)
+    sys.exit(1)
 
 
 def snap(value):
@@ -71,7 +78,7 @@ def mos(kind, w, l, ng=1):
     print(f"  PCell {kind} w={w} l={l} ng={ng}", flush=True)
     device = layout.create_cell(kind, "SG13_dev", {"w": w, "l": l, "ng": str(ng)})
     if device is None:
-        raise SystemExit(f"no PCell {kind} in SG13_dev")
+        fail(f"no PCell {kind} in SG13_dev")
     wrapper = layout.create_cell(f"{kind}_{w}_{l}_{ng}".replace(".", "p"))
     wrapper.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
 
@@ -79,7 +86,7 @@ def mos(kind, w, l, ng=1):
     fingers = sorted({(b.left, b.bottom, b.right, b.top) for b in shapes_of(device, "poly")})
     active_bottom = bbox(device, "activ").bottom
     if abs(active_bottom) > 1e-6:
-        raise SystemExit(f"{kind}: active does not start at y = 0")
+        fail(f"{kind}: active does not start at y = 0")
     pins = []
 
     # land Via1 at the foot of each source and drain strip
@@ -120,6 +127,8 @@ def tap(kind):
     print(f"  PCell {kind}", flush=True)
     params = {"w": "1u", "l": "1u"} if kind == "ntap1" else {}
     device = layout.create_cell(kind, "SG13_dev", params)
+    if device is None:
+        fail(f"no PCell {kind} in SG13_dev")
     wrapper = layout.create_cell(f"{kind}_wrap")
     wrapper.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
     metal = bbox(device, "m1")
@@ -206,9 +215,12 @@ def island():
     well_tap = tap("ntap1")
     wrapper = layout.create_cell("pmos_island")
     pins = []
+    centres = {}
+    middle = bbox(unit.cell, "activ").center()
     for level, (dx, dy) in (("1", (0.0, 0.0)), ("2", (0.5, 4.0))):
         wrapper.insert(pya.DCellInstArray(unit.cell.cell_index(), pya.DTrans(dx, dy)))
         pins += [(role + level, x + dx, y + dy) for role, x, y in unit.pins]
+        centres[level] = pya.DPoint(middle.x + dx, middle.y + dy)
     tap_x = 0.5 + unit.right + 0.7 - well_tap.left
     wrapper.insert(pya.DCellInstArray(well_tap.cell.cell_index(), pya.DTrans(tap_x, 0.0)))
     pins += [(role, x + tap_x, y) for role, x, y in well_tap.pins]
@@ -217,35 +229,39 @@ def island():
     active = bbox(wrapper, "activ")
     for name in ("nwell", "tgo"):
         rect(wrapper, name, active.left - 0.62, active.bottom - 0.62, active.right + 0.62, active.top + 0.62)
-    return Template(wrapper, pins)
+    template = Template(wrapper, pins)
+    template.centres = centres
+    return template
 
 
 def unit_pins(level, drain, gate, source):
     return {"d" + level: drain, "g" + level: gate, "s" + level: source}
 
 
-# Slices run 0 to 7 and back between two dummy islands. The right half is mirrored and has
-# its two units swapped, so each input's two units are point-symmetric about the array centre.
+# Slices run 0 to 7 and back between two dummy islands. The right half has its two units
+# swapped, so each input's two units are point-symmetric about the array centre. No island is
+# mirrored, which keeps every unit in the same orientation.
 print("PMOS input islands", flush=True)
 pmos_island = island()
 row_p = Row("pmos")
 order = list(range(SLICES)) + list(reversed(range(SLICES)))
 slots = [None] + order + [None]
 for position, k in enumerate(slots):
-    mirrored = position >= len(slots) // 2
+    swapped = position >= len(slots) // 2
     if k is None:
         pins = {role: "VDD" for role in ("d1", "g1", "s1", "d2", "g2", "s2", "t")}
     else:
         n = nets[k]
-        first = ("1", "2") if not mirrored else ("2", "1")
+        first = ("2", "1") if swapped else ("1", "2")
         pins = {"t": n["tail"],
                 **unit_pins(first[0], n["dp1"], n["gp"], n["tail"]),
                 **unit_pins(first[1], n["dp2"], n["gn"], n["tail"])}
-    row_p.add(pmos_island, pins, mirror=mirrored, gap=WELL_SPACE + 2 * 0.62)
+    row_p.add(pmos_island, pins, gap=WELL_SPACE + 2 * 0.62)
 
 # NMOS inputs and flip switches
 print("NMOS row", flush=True)
 nmos_unit = mos("nmos", "1u", "1u")
+nmos_unit.centres = {"": bbox(nmos_unit.cell, "activ").center()}
 ptap = tap("ptap1")
 row_n = Row("nmos")
 row_n.add(ptap, {"t": "VSS"})
@@ -267,7 +283,7 @@ for position, slot in enumerate(units):
         name, k = slot
         n = nets[k]
         pins = terminals(n[name], n["gp"] if name == "dn1" else n["gn"], "VSS")
-    row_n.add(nmos_unit, pins, mirror=position >= len(units) // 2, gap=gap)
+    row_n.add(nmos_unit, pins, gap=gap)
 row_n.add(ptap, {"t": "VSS"}, gap=0.8)
 
 switch = mos("nmosHV", "1u", "0.45u")
@@ -300,7 +316,7 @@ for k in range(SLICES):
     n = nets[k]
     for row in (row_m, row_q):
         if row.x > k * COLUMN:
-            raise SystemExit(f"slice column {k} overlaps in row {row.name}")
+            fail(f"slice column {k} overlaps in row {row.name}")
         row.x = k * COLUMN
     row_m.add(ptap, {"t": "VSS"})
     row_m.add(cascode_n, terminals(n["h1"], n["cn"], n["dn1"]), gap=0.8)
@@ -419,6 +435,26 @@ for index, row in enumerate(rows):
         rect(top, "m2", x - WIRE / 2, level - CAP, x + WIRE / 2, py + CAP)
         square(top, "via2", x, level, 0.095)
     y = first - (count - 1) * PITCH - 0.6
+
+# Check that each input's units share the centre of their array
+for row, template in ((row_p, pmos_island), (row_n, nmos_unit)):
+    groups = {}
+    for item, nets_, mirror, x in row.items:
+        if item is template:
+            for level, centre in template.centres.items():
+                if nets_["g" + level] not in ("VDD", "VSS"):
+                    point = placement(item, mirror, x, row.y) * centre
+                    groups.setdefault(nets_["g" + level], []).append(point)
+    points = [point for group in groups.values() for point in group]
+    middle = pya.DPoint(sum(p.x for p in points) / len(points), sum(p.y for p in points) / len(points))
+    worst = 0.0
+    for group in groups.values():
+        centroid = pya.DPoint(sum(p.x for p in group) / len(group), sum(p.y for p in group) / len(group))
+        worst = max(worst, centroid.distance(middle))
+    print(f"  {row.name} inputs: {len(groups)} in {len(points)} units, centroids within {worst * 1000:.1f} nm",
+          flush=True)
+    if worst > 0.005:
+        fail(f"{row.name} inputs do not share the array centre")
 
 # Join the channels of each net on its riser
 for net, x in risers.items():
