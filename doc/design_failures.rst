@@ -445,6 +445,15 @@ the channels took 37 to 49 tracks. The two units of an island are now stacked
 each slice's thin NMOS and thin PMOS share one 22 um column. The array
 measures 177.4 by 67.1 um (11,908 um2).
 
+**PMOS input centroids 0.25 um off the centre.** With the upper unit of each
+island shifted by 0.5 um, the right half of the PMOS array was first drawn as
+a mirror image of the left. The mirror turns the shift around, so each
+input's two units averaged 0.25 um to one side of the array centre, and the
+two inputs of a slice sat 0.5 um apart. The right-half islands are now
+translated copies with their two units swapped, which puts every input's
+centroid on the centre and keeps every unit in one orientation. The drawing
+script now computes the centroids and stops when one is more than 5 nm off.
+
 **Calibration operating point without the estimated wire loads.** In a copy
 of the models configuration that simulates the extracted array, the ac
 testbench at tt found its operating points in normal operation and with one
