@@ -93,7 +93,8 @@ psrr: bench/psrr.sp cosim
 bench/%.sp:
 	@echo "missing deck $@" >&2; exit 1
 
-# Draw the slice array with the kit's PCells, which load only inside KLayout.
+# Draw the slice array in KLayout itself, because the kit registers its PCells
+# there and not in the klayout Python module.
 KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 layout:
