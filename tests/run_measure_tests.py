@@ -40,6 +40,12 @@ CASES = {
     "psrr_done_late": {"psrr_db": FAILED, "gain_200_db": FAILED, "supply_out_uv": FAILED},
     "psrr_done_never": {"psrr_db": FAILED, "gain_200_db": FAILED, "supply_out_uv": FAILED},
     "psrr_no_tone": {"psrr_db": FAILED, "supply_tone_mv": (0.0, 1e-6), "gain_200_db": (40.0, 0.05)},
+    "vg_cap_known": {"vg_cap_pf": (2.0, 0.001), "vin_cap_pf": (3.0, 0.001)},
+    "vg_cap_known_reversed": {"vg_cap_pf": (3.0, 0.001), "vin_cap_pf": (2.0, 0.001)},
+    "vg_cap_coupled": {"vg_cap_pf": (1.5, 0.001), "vin_cap_pf": (1.0, 0.001)},
+    "vg_cap_series_resistance": {"vg_cap_pf": (2.0, 0.001), "vin_cap_pf": (2.0, 0.001)},
+    "vg_cap_no_excitation": {"vg_cap_pf": FAILED, "vin_cap_pf": (3.0, 0.001)},
+    "vg_cap_source_missing": {"vg_cap_pf": FAILED, "vin_cap_pf": (3.0, 0.001)},
 }
 
 
