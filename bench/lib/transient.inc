@@ -7,6 +7,11 @@
 .model almslice_cal_cosim d_cosim(simulation="$ROOT/build/cosim/almslice_cal_cosim.so" delay=300p)
 .option method=trap reltol=1e-4
 
+* Take gmin at 1e-14, as op and ac do, because with the default the
+* operating point of the extracted array at tt failed every gmin and source
+* step, with every slice disabled before the controller's first step.
+.option gmin=1e-14
+
 * supply and bias
 * The supply is fed through 1 mOhm, as in the startup testbench, which with
 * 10 Ohm and 100 pF of decoupling stops with a timestep too small at ss_cold
