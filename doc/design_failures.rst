@@ -196,8 +196,9 @@ three corners once it may take 1000 Newton steps and 200 source steps
 (``itl1`` and ``itl6``), as ac already did, and runs with the default abstol.
 With abstol of 1e-15 the op at ss_cold converged in the testbench's own
 netlist but not in the sign-off netlist, whose elements come in another
-order. The calibration configuration at ss_cold still falls back to a
-transient operating point, which does not finish. This is open.
+order. The calibration configuration at ss_cold still fell back to a
+transient operating point, which did not finish (see Miller plates without a
+DC level in calibration).
 
 Input gate leakage
 ------------------
@@ -414,3 +415,57 @@ iterations decided it. The testbench now starts from gmin stepping
 figures as before (40.03 dB, 213.8 Hz and 87.22 deg at tt in narrow mode),
 except those of the calibration configuration at ss_cold, which did not
 converge before either.
+
+Miller plates without a DC level in calibration
+-----------------------------------------------
+
+Both ac runs of the calibration configuration at ss_cold fell back to a
+transient operating point and used their whole time-out of 8 minutes.
+Operating-point decks of the same netlist (in build/, with the iteration
+limits of the testbench) showed dynamic gmin stepping converging down to a
+diagonal gmin of about 7e-14 S and failing below it. Two diagnostic runs with
+a shunt of 1e11 and 1e13 Ohm on every node converged, and differed most at the
+stage-2 Miller plates, the drains and tails of the disabled slices and
+CMFB2's sense node. Of the changes tried, only closing the input-side Miller
+switches (XSA1 and XSA2 of stage2) let the operating point converge. It still
+failed with the comparator disabled, with a start on the comparator's latch
+nodes, with a start on the Miller plates (``.nodeset``, which gmin stepping
+drops after its first step) and with the output-side Miller switches closed.
+The comparator's latch is not the cause: with the outputs equalized by CRST
+it rests at its balanced point (da and db at 0.75 V at ss_cold), and that
+point converges.
+
+In CAL the Miller switches are open and the input-side plates float by
+design, so that each capacitor keeps its voltage. At 0 C the only DC path to
+them is the subthreshold current of a switch with its gate at 0 V and
+junction leakage, a few femtoamperes, so the node's conductance is far below
+every other node's and Newton does not converge on its voltage. At tt and
+ff_hot the same plates converged only slowly (42 s for each run at tt).
+
+Fix: the ac testbench ties each input-side plate through 1 TOhm to a unity
+copy of its stage-2 input, which is the plate's level in normal operation. The
+copy draws no current from the amplifier, and 1 TOhm against the 40 pF is
+open above 4 mHz, so a Miller switch that failed to close would still show in
+the normal-mode margins. The circuit is unchanged. All six runs of the
+calibration configuration now converge from gmin stepping, in 5 to 18 s each,
+and the normal-mode figures at ss_cold are as before (40.10 and 40.04 dB,
+1004 and 190.7 Hz, 76.56 and 87.11 deg).
+
+Slice operating points of mc_cal at ss_cold
+-------------------------------------------
+
+The operating points of a slice alone with the offset servo still fall back
+to a transient operating point at ss_cold, which costs minutes for each slice.
+The cause is not the Miller plates above, because CAL is low at these
+operating points and the Miller switches are closed. In an operating-point
+deck of slice 0 of one mismatch sample, dynamic gmin stepping reached the
+testbench's gmin of 1e-12 S and failed at the last step without it. Runs with
+a shunt of 1e11 and 1e12 Ohm on every node (diagnosis only) converged and
+differed most at the tails and PMOS drains of the seven disabled slices (up to
+0.35 V) and at CMFB2's sense node, which only leakage defines at 0 C. That
+operating point converged with a gmin of 1e-14 and with the ac testbench's
+options (gmin of 1e-14, 1000 Newton and 200 source steps, gmin stepping
+first), but failed with gmin of 1e-14 and gmin stepping first, so the result
+hangs on the path of the iterations. A loop over all eight slices of two
+samples with gmin set to 1e-14 in the control section failed on every slice.
+No robust start has been found yet. This is open.
