@@ -41,8 +41,10 @@ list (``signoff/pending``).
        CMFB1 on the PMOS tails, stage 2 as an NMOS common-source pair.
      - op testbench (rows headroom and headroom_ff_1v1 of the project's
        configuration); ac at ff_hot
-     - built; the op testbench gives -41 mV at ff_hot and -40 mV at ff,
-       1.1 V, 70 C for the slice NMOS inputs (pending)
+     - met at every corner on the extracted array (op), and on the
+       schematic at the crossings ss and ff at 1.1 V and 70 C, ss at 1.3 V
+       and 0 C and the passives' corners against the transistors' (op of
+       config/crossings.toml outside CI, 17.8 mV at ff, 1.1 V, 70 C)
    * - DR3
      - major
      - A low Rb puts a high-pass into the feedback factor and lowers the
@@ -58,11 +60,16 @@ list (``signoff/pending``).
      - With the Miller caps parked the CMFB loops lose their margin, and
        a decision read from OUTP alone can flip on common-mode ringing.
      - 1 pF on each o1 node switched in with CAL for CMFB1. The decision
-       is read from OUTP against OUTN. No switched compensation for CMFB2
-       yet.
+       is read from OUTP against OUTN. CMFB2 needs no switched
+       compensation, because the equalized outputs keep the 4.5 pF loads
+       and the sense capacitors that set its dominant pole, so parking the
+       Miller capacitors leaves its loop almost unchanged.
      - ac with cal_slices = 1 and 4
-     - CMFB1 compensation built; the calibration-configuration runs give no
-       figure yet (pending)
+     - met at every corner: CMFB1 87.5 / 71.3 deg at tt, 87.9 / 74.6 at
+       ss_cold and 90.7 / 68.9 at ff_hot with one and four slices; CMFB2
+       89.0 to 89.2 deg, with 42 to 44 dB of loop gain at 10 Hz and unity
+       gain at 56 to 60 kHz (ac, schematic, runs outside CI of the circuit
+       of c5547e5)
    * - DR5
      - major
      - Reconnecting Cfb before Cm lets the loop run uncompensated and
@@ -258,6 +265,46 @@ list (``signoff/pending``).
        16 samples at tt. Groups below 100 uV can change CMP twice in a cycle
        (16 and 48 us after the falling edge in one sample), the later change
        still before the sampling edge
+   * - DR25
+     - major
+     - The ac runs of the calibration configuration at ss_cold found no
+       operating point and used their whole time-out.
+     - The nodes without a solution are the input-side plates of the
+       stage-2 Miller capacitors, which float by design in CAL and see only
+       femtoamperes of leakage at 0 C. The ac testbench ties each through
+       1 TOhm to a unity copy of its stage-2 input, its level in normal
+       operation, which is open above 4 mHz against 40 pF. The comparator's
+       latch was not the cause.
+     - ac with cal_slices 1 and 4 at every corner
+     - met; the runs at ss_cold take 15 to 18 s each instead of the 8-minute
+       time-out (see DR4 for the figures)
+   * - DR26
+     - minor
+     - A runner of the project's own rebuilt the kit header, corners and
+       seeds that signoff sim provides.
+     - The make targets call signoff sim, and the crossing corners sit in
+       config/crossings.toml, which CI does not run.
+     - make tran, make startup, make mc-cal on a clean clone
+     - built
+   * - DR27
+     - minor
+     - The output difference steps at every chopper edge and settles in
+       about 15 us.
+     - The feedback chopper moves the output plate of each feedback
+       capacitor to the other output, so its charge is shared with the
+       load. The step is stated in the README, with no change to the
+       circuit.
+     - func at tt cut to 7.9 ms with 4.5 and 9 pF loads, outside CI
+     - -6.0 % of the output level and -0.85 mV with 4.5 pF, -3.3 % and
+       -0.59 mV with 9 pF (circuit of c5547e5, schematic)
+   * - DR28
+     - minor
+     - CMFB1 is a proportional loop, so the output common mode sits away
+       from VCMO.
+     - No change while the rows hold. The README states the error.
+     - tran row cm_error
+     - about 20 mV above VCMO after DONE at tt; cm_error 47.97 mV at tt in
+       the sign-off run of 8c9e7d1; 283 mV at ss_cold in func (pending)
    * - DR29
      - critical
      - An uncalibrated window that starts at time zero after an .ic on vg
@@ -268,6 +315,32 @@ list (``signoff/pending``).
      - mc_cal on one sample with 1 ms and 2 ms of idle chopping
      - on two samples outside CI the uncalibrated ripple reads 63.19 and
        30.03 mV with 1 ms and 63.15 and 29.66 mV with 2 ms, within 1.2 %
+   * - DR30
+     - major
+     - A tail current halved in the slice netlist changes nothing that is
+       simulated once the array is extracted.
+     - The model-moving fault goes into a block that stays schematic.
+     - model bench with and without the fault
+     - not built yet; the model comes later (pending)
+   * - DR31
+     - major
+     - Device probes inside the drawn array fail on its extraction.
+     - op reads each enabled slice's node voltages and biases stand-alone
+       devices of the schematic's sizes with them (one fixture a slice),
+       for headroom and the flip-switch resistance. The slices are named
+       from the array down, so that signoff renames the probes with the
+       array's extracted nets.
+     - op on the schematic and on the extracted array
+     - on the schematic the six rows read as before at tt (35.167 mV,
+       7.073 kOhm); on the extraction at tt headroom reads 38.8 mV, because
+       the drawn inputs are split into units of another width
+   * - DR32
+     - major
+     - One N-well for all PMOS inputs joins the eight tails.
+     - Each island is its own N-well on its slice's tail, 1.8 um apart,
+       with the dummy islands on VDD.
+     - LVS of signoff/slice_array.toml
+     - LVS matches 184 devices and 41 ports
    * - DR34
      - critical
      - With mismatch the transient stopped with a timestep too small where
