@@ -56,10 +56,12 @@ save v(vdd) v(rst_n) v(outp) v(outn) v(done) v(xdut.cal)
 save v(xdut.xcore.xamp.o1p) v(xdut.xcore.xamp.o1n) v(xdut.xcore.xamp.vgp) v(xdut.xcore.xamp.vgn)
 save v(xdut.xcore.xamp.vcmi) v(xdut.xcore.xamp.vcn) v(xdut.xcore.xamp.vcp) v(xdut.xcore.xamp.vb2)
 save v(xdut.xcore.xamp.vcmo) v(xdut.xcore.xamp.vrb) v(xdut.xcore.xamp.vbn) v(xdut.xcore.xamp.vbp)
+* CALV and the phase lines time the power-up release and the blanking
+save v(xdut.xcore.xamp.calv) v(xdut.xcore.xamp.pi1) v(xdut.xcore.xamp.pi2) v(xdut.xcore.xamp.po1) v(xdut.xcore.xamp.po2)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(vdd) v(rst_n) v(outp) v(outn) v(xdut.xcore.xamp.o1p) v(xdut.xcore.xamp.o1n) v(xdut.xcore.xamp.vcmi) v(xdut.xcore.xamp.vcn) v(xdut.xcore.xamp.vcp) v(xdut.xcore.xamp.vb2) v(xdut.xcore.xamp.vcmo) v(xdut.xcore.xamp.vrb) v(xdut.xcore.xamp.vbn) v(xdut.xcore.xamp.vbp)
+wrdata startup.txt v(vdd) v(rst_n) v(outp) v(outn) v(xdut.xcore.xamp.o1p) v(xdut.xcore.xamp.o1n) v(xdut.xcore.xamp.vcmi) v(xdut.xcore.xamp.vcn) v(xdut.xcore.xamp.vcp) v(xdut.xcore.xamp.vb2) v(xdut.xcore.xamp.vcmo) v(xdut.xcore.xamp.vrb) v(xdut.xcore.xamp.vbn) v(xdut.xcore.xamp.vbp) v(xdut.xcore.xamp.vgp) v(xdut.xcore.xamp.vgn) v(xdut.xcore.xamp.calv) v(xdut.xcore.xamp.pi1) v(xdut.xcore.xamp.pi2) v(xdut.xcore.xamp.po1) v(xdut.xcore.xamp.po2)
 wrdata outputs.txt v(outp) v(outn) v(xdut.xcore.xamp.vcmo) v(xdut.cal) v(done) v(xdut.xcore.xamp.vgp) v(xdut.xcore.xamp.vgn)
 
 * Quit here, because batch mode would run the .tran line a second time.

@@ -302,7 +302,88 @@ the idle o1 level sits about 70 mV above the old clock's. The kick at the
 start of each non-overlap shrank from 5.6 to 2.8 mV when the complementary
 gates were aligned (see the transient stops above), but the drift is not
 explained yet. At first the bias lines VCN and VCP moved 12 mV with it;
-1 pF on each now holds them within 3 mV. This is open.
+1 pF on each now holds them within 3 mV.
+
+Both parts are now resolved. The offset of vg came from a power-up hold
+that ended before VCMI had settled, and the slow creep at ss_cold from VCMO
+(see the two sections below). The non-overlap glitch is still there (16 to
+25 mV on o1 in the last idle period, back within 2 us), but the startup
+measure now blanks 5 us after every phase-line edge, so the glitch no
+longer counts as a level that has not settled.
+
+Power-up hold shorter than VCMI's settling
+------------------------------------------
+
+While the vg short is held, VCMI drives both virtual grounds (about 42 pF)
+through the 1/gm of its replica diode (0.56 MOhm at tt, a time constant of
+22 us at ss_cold to 26 us at ff_hot). The hold timer charged 1.5 pF from a
+bias unit of 25 nA and released vg 27 us after the supply's 90 % point at
+tt, with VCMI still 13.7 mV above its final value. vg kept that error
+(14.3 mV against VCMI 50 us later), and o1 sat about 60 mV below VB2 until
+calibration shorted vg again. A timer of a quarter current (four bias units
+in series) released at 87 us at ff_hot with VCMI 1.06 mV off, because the
+timer's inverter trips earliest there.
+
+At ss_cold the supply ramp kicks vg to 0.48 V through Cin, and a vg short
+of 0.3 um width discharged it only by 60 us (vg still 190 mV above VCMI at
+20 us), so VCMI's own settling started late.
+
+Fix: the timer charges 7.5 pF from the same bias unit, which releases the
+short at 104 us at ff_hot, 126 us at tt and 162 us at ss_cold, with VCMI
+within 0.5 mV of its final value, and the vg short devices are 0.9 um wide.
+startup reports the error of vgp and vgn against VCMI 5 us and 50 us after
+the release as an own row of at most 2 mV. The error is read 5 us after
+CALV falls, because the opening switch kicks VCMI by about 1 mV for a few
+hundred ns, which a first version read at the crossing of CALV as a 1.6 mV
+error at tt.
+
+The timer first ran from a fifth of the bias current (five bias units in
+series, or one device of 1 um by 20 um) into the same 1.5 pF. The op
+testbench then lost its operating point at ss_cold and ff_hot (gmin and
+source stepping failed, and the transient operating point landed in the
+state with vg 50 to 70 mV high), while the startup runs were fine. The
+likely reason is that gmin holds the timer's node low in the first steps
+of gmin stepping, so the timer current decides at which step the hold and
+release chain flips. This was not traced further. A capacitor sets no DC
+condition, so the larger capacitor leaves the operating point as it was.
+
+Slow output common-mode reference at ss_cold
+--------------------------------------------
+
+VCMO came from four stacked diodes of 0.15 um by 10 um, which carry 0.46 nA
+at tt and 9 pA at ss_cold. During the power-up hold VCMO also holds the Cfb
+plates, so at ss_cold it was still 230 mV low 110 us after the supply and
+settled only about 190 us after it, and the output common mode, which
+follows VCMO through CMFB2, settled last (278 us). With the longer hold the
+same happened at tt. The plates then also carried the wrong charge into the
+release. VCMO is now two diodes of 0.15 um by 40 um, which carry 4 nA at
+ss_cold, 14 nA at tt and 29 nA at ff_hot (17 nW at tt), and settles within
+35 us of the supply's 90 % point at every corner.
+
+These diodes also sit on the knife edge of the operating points above. With
+the five-unit timer, this divider stopped the startup testbench at ss_cold
+with a timestep too small at 14.3 us, during slow settling and with no node
+moving faster than 0.14 V/us. Diodes of 0.3 um by 40 um ran that transient
+but cost the op testbench its operating point at tt. With the 7.5 pF timer
+and diodes of 0.15 um by 40 um the op testbench converges at tt, ss_cold
+and ff_hot (both supplies), and startup runs to its end at every corner.
+
+Startup measure blind to the settled circuit
+--------------------------------------------
+
+The startup measure compared every waveform with its mean over the last
+idle clock period. In each non-overlap o1's common mode rises by 16 to
+25 mV and comes back within 2 us, so o1 never counted as settled at tt and
+ff_hot, although the circuit had settled. The measure now compares o1's and
+the outputs' common mode with the same time within the last clock period,
+and skips 5 us after every edge of the chopper's phase lines, taken from
+the lines themselves so that the edge at the power-up release, which is not
+tied to CLK, is skipped too. Where only the matching time within the last
+period falls in a skipped window (during the power-up hold, which has no
+edges), the level must be within 10 mV of the level before those edges or
+after them. On a test case that settles at 211 us, skipping those points
+read 209.9 us and comparing them with the glitch read 212 us. The biases
+are still compared with their mean at every point.
 
 Gain window lost at the end of the run
 --------------------------------------

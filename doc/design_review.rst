@@ -4,7 +4,7 @@ Design review findings
 This table follows the findings DR1 to DR11 of the design review of the
 almslice plan, three later cases (R1 to R3) that were found by reading the
 plan and the specification, and the findings DR12 to DR22 of the review of the
-first cut, with DR29 and DR34 of the review of the second cut. Each row
+first cut, with DR23, DR24, DR29, DR33 and DR34 of the review of the second cut. Each row
 gives the fix that was built or the reason why there is none yet, the run
 that covers it and its status. A row
 whose test is not built yet, or whose figure is not met, is on the pending
@@ -236,15 +236,12 @@ list (``signoff/pending``).
    * - DR21
      - major
      - The input common mode rising through Cin kicks vg at power-up.
-     - The chopper clock holds the vg short and the Cin plate short for
-       about 30 us after the supply and releases them in the calibration's
-       order.
+     - The chopper clock holds the vg short and the Cin plate short after
+       the supply until VCMI has settled (see DR23) and releases them in the
+       calibration's order.
      - startup from a 10 us supply ramp
-     - the release order works (CALV 39.3 us after the supply and CALP
-       7.8 us later at tt in the clock block bench, run outside CI), but
-       startup has no figure at tt and ff_hot, because o1's common mode
-       moves by about 27 mV in each non-overlap, and settles in 288.6 us at
-       ss_cold (sign-off run of fe43bf7; pending)
+     - startup settles in 135.7, 69.3 and 167.5 us at tt, ss_cold and
+       ff_hot (runs outside CI)
    * - DR22
      - major
      - A group with no offset leaves CMP undefined.
@@ -258,6 +255,28 @@ list (``signoff/pending``).
        16 samples at tt. Groups below 100 uV can change CMP twice in a cycle
        (16 and 48 us after the falling edge in one sample), the later change
        still before the sampling edge
+   * - DR23
+     - major
+     - The power-up hold released vg while VCMI was still 15 mV above its
+       final value at tt, so vg kept that error and o1 sat about 60 mV below
+       VB2 until calibration.
+     - The hold timer charges 7.5 pF and releases 104 to 162 us after the
+       supply, the vg short is wider, and VCMO comes from two stronger
+       diodes, so that VCMI, vg and VCMO have settled at the release.
+     - startup row vg_release_error (vg against VCMI 5 and 50 us after the
+       release, at most 2 mV)
+     - 0.20, 0.22 and 0.40 mV at tt, ss_cold and ff_hot, with VCMI within
+       0.5 mV of its final value at the release (runs outside CI)
+   * - DR24
+     - major
+     - The startup measure compared o1 with its mean over the last period,
+       so the non-overlap glitch kept it from ever counting as settled.
+     - The chopped levels are compared with the same time within the last
+       clock period, outside 5 us after every phase-line edge. The biases
+       stay continuous, and the glitch's peak is printed as o1_glitch_mv.
+     - startup row startup, test cases of the measure
+     - 135.7, 69.3 and 167.5 us at tt, ss_cold and ff_hot, glitch 18.0,
+       25.4 and 16.5 mV (runs outside CI)
    * - DR29
      - critical
      - An uncalibrated window that starts at time zero after an .ic on vg
@@ -268,6 +287,15 @@ list (``signoff/pending``).
      - mc_cal on one sample with 1 ms and 2 ms of idle chopping
      - on two samples outside CI the uncalibrated ripple reads 63.19 and
        30.03 mV with 1 ms and 63.15 and 29.66 mV with 2 ms, within 1.2 %
+   * - DR33
+     - major
+     - One sample per half period judged the startup row on a 50 us grid,
+       and a release off the CLK grid could put a glitch into a sample.
+     - Continuous comparison, blanked after the edges of the phase lines
+       themselves, so the off-grid release edge is blanked too.
+     - test case settle_glitches_211 (25 mV glitches after every edge, one
+       edge off the CLK grid)
+     - reads 211 us
    * - DR34
      - critical
      - With mismatch the transient stopped with a timestep too small where

@@ -120,10 +120,16 @@ XDO1BNL do1b_n VDD VSS VSS sg13_hv_nmos w=0.3u l=13.8u $ limiter, 20 to 50 ns in
 XDO1BPS PO1B phase1_d do1b_p VDD sg13_hv_pmos w=0.3u l=0.45u $ switch, little gate-drain charge into the line
 XDO1BPL do1b_p VSS VDD VDD sg13_hv_pmos w=0.3u l=5.1u $ limiter, 20 to 50 ns into two switch gates
 
-* Hold the vg short at power-up until a bias unit has charged 1.5 pF past the
-* threshold of an inverter, a few tens of microseconds after the bias starts.
+* Hold the vg short at power-up until a bias unit has charged 7.5 pF past the
+* threshold of an inverter. While the short is held, VCMI drives both
+* virtual grounds (about 42 pF) through its replica's 1/gm with a time
+* constant of 22 to 26 us, and the hold must outlast about four of them at
+* the fast corner, where the inverter trips earliest, so that vg leaves the
+* short within 1 mV of VCMI's final level. The capacitor sets the time
+* rather than a smaller current, because the op testbench lost its
+* operating point at ss_cold with a timer current of 5 nA.
 XPU power_ramp VBP VDD VDD sg13_lv_pmos w=1u l=4u $ copy of the PMOS bias unit, 25 nA
-XCPU power_ramp VSS cap_cmim w=31.6u l=31.6u $ 1.5 pF for about 30 us
+XCPU power_ramp VSS cap_cmim w=70.7u l=70.7u $ 7.5 pF, the hold ends 104 us into the run at ff_hot and 162 us at ss_cold
 XPHN power_hold power_ramp VSS VSS sg13_hv_nmos w=0.3u l=4u $ long, little current on the slow ramp
 XPHP power_hold power_ramp VDD VDD sg13_hv_pmos w=0.3u l=1u $ long, little current on the slow ramp
 XCPH power_hold VSS cap_cmim w=11.5u l=11.5u $ 200 fF, bounds the slew of the release

@@ -41,12 +41,43 @@ def tran_case(spikes, cal=(0.2e-3, 0.4e-3), cal_error=0.3, vcmo=0.6):
     return {"time": time, "outp": outp, "outn": outn, "vcmo": ref, "cal": calv}
 
 
-def startup_case(settles, rise=400e-6):
-    """Supply ramp from 1 us to 11 us, each bias reaching its final value as given"""
-    time = [k * 0.5e-6 for k in range(1001)]
+def clock_phase(t, plates, nonoverlap=0.3e-6, first=20e-6, period=100e-6):
+    """Phase lines pi1, pi2, po1 and po2 at t
+
+    The input lines stay open and the output lines hold phase 1 until the
+    plates are released, then all follow CLK, each line turning on
+    nonoverlap after the other turns off.
+    """
+    since = (t - first) % period
+    high = t >= first and since < period / 2
+    since_edge = since if high else since - period / 2
+    if t < first:
+        high, since_edge = False, t
+    one = high and since_edge >= nonoverlap
+    two = not high and since_edge >= nonoverlap
+    if t < plates:
+        return 0.0, 0.0, VDD, 0.0
+    return VDD * one, VDD * two, VDD * one, VDD * two
+
+
+def startup_case(settles, rise=400e-6, release=30e-6, plates=None, glitch=(0.0, 0.0, 2e-6), ripple=0.0,
+                 vg=(0.0, 0.0, 0.0, 0.0), stuck=None, end=500e-6):
+    """Supply ramp from 1 us to 11 us, each signal reaching its final value as given
+
+    CALV falls at release and the plates follow 5.3 us later unless
+    plates says otherwise. glitch
+    (before 300 us, from 300 us, length) is added to o1 from 0.15 us after
+    every group of phase edges, ripple to the output common mode in phase 1 and taken
+    from it in phase 2, and vg holds (vgp, vgn) above VCMI 5 us after the
+    release and (vgp, vgn) 50 us after it, linear between.
+    """
+    step = 0.1e-6
+    time = [k * step for k in range(int(round(end / step)) + 1)]
+    plates = release + 5.3e-6 if plates is None else plates
     columns = {"time": time,
                "vdd": [VDD * min(1.0, max(0.0, (t - 1e-6) / 10e-6)) for t in time],
-               "rst_n": [VDD if t >= rise else 0.0 for t in time]}
+               "rst_n": [VDD if t >= rise else 0.0 for t in time],
+               "calv": [VDD if 1e-6 < t < release else 0.0 for t in time]}
     names = ("vcmi", "vcn", "vcp", "vb2", "vcmo", "vrb", "vbn", "vbp", "outp", "outn", "o1p", "o1n")
     for name in names:
         kind, value = settles.get(name, ("step", 20e-6))
@@ -54,7 +85,41 @@ def startup_case(settles, rise=400e-6):
             columns[name] = [0.5 if t >= value else 0.0 for t in time]
         else:
             columns[name] = [0.5 * (1 - math.exp(-(t - 11e-6) / value)) if t > 11e-6 else 0.0 for t in time]
+
+    # phase lines and the groups of edges on them
+    phases = [clock_phase(t, plates) for t in time]
+    for number, name in enumerate(("pi1", "pi2", "po1", "po2")):
+        columns[name] = [0.0 if name == stuck else levels[number] for levels in phases]
+    groups = [plates] + [20e-6 + 50e-6 * k for k in range(int(end / 50e-6)) if 20e-6 + 50e-6 * k > plates]
+
+    # glitches on o1, ripple on the outputs
+    early, late, length = glitch
+    for t_index, t in enumerate(time):
+        bump = 0.0
+        for edge in groups:
+            if edge + 0.15e-6 <= t < edge + 0.15e-6 + length:
+                bump = early if edge < 300e-6 else late
+        columns["o1p"][t_index] += bump
+        columns["o1n"][t_index] += bump
+        sign = 1 if phases[t_index][2] > 0 else -1 if phases[t_index][3] > 0 else 0
+        columns["outp"][t_index] += sign * ripple
+        columns["outn"][t_index] += sign * ripple
+
+    # virtual grounds against VCMI
+    p5, n5, p50, n50 = vg
+    for side, at5, at50 in (("vgp", p5, p50), ("vgn", n5, n50)):
+        offsets = []
+        for t in time:
+            weight = min(1.0, max(0.0, (t - release - 5e-6) / 45e-6))
+            offsets.append(0.0 if t < release else at5 + weight * (at50 - at5))
+        columns[side] = [v + offset for v, offset in zip(columns["vcmi"], offsets)]
     return columns
+
+
+# A first-stage output that settles 211 us after the supply's 90 % point,
+# with 25 mV glitches after every phase edge (40 mV before 300 us) and one
+# edge off the CLK grid, where the plates are released at 243.7 us.
+SETTLE_211 = {"o1p": ("step", 221.1e-6), "o1n": ("step", 221.1e-6)}
 
 
 # Calibration of eight slices with these offsets in uV: the decisions are
@@ -132,11 +197,37 @@ CASES = {
                           ("settle_us", 190.0, 0.6)),
     "settle_output_cm": (STARTUP_POST, "startup.txt", startup_case({"outn": ("step", 250e-6)}), {},
                          ("settle_us", 240.0, 0.6)),
+    "settle_glitches_211": (STARTUP_POST, "startup.txt",
+                            startup_case(SETTLE_211, release=238.4e-6, glitch=(0.040, 0.025, 2e-6)), {},
+                            [("settle_us", 211.0, 1.0), ("o1_glitch_mv", 25.0, 0.5)]),
+    "settle_glitch_outlasts_blank": (STARTUP_POST, "startup.txt",
+                                     startup_case(SETTLE_211, release=238.4e-6, glitch=(0.040, 0.025, 8e-6)), {},
+                                     [("settle_us", 268.0, 1.0), ("o1_glitch_mv", 25.0, 0.5)]),
+    "settle_chopped_levels": (STARTUP_POST, "startup.txt", startup_case({}, release=80e-6, ripple=0.012), {},
+                              ("settle_us", 75.1, 0.6)),
+    "settle_o1_before_outputs": (STARTUP_POST, "startup.txt",
+                                 startup_case({"o1p": ("step", 110e-6), "outp": ("step", 220e-6)}), {},
+                                 ("settle_us", 210.0, 0.6)),
+    "settle_outputs_before_o1": (STARTUP_POST, "startup.txt",
+                                 startup_case({"o1n": ("step", 220e-6), "outn": ("step", 110e-6)}), {},
+                                 ("settle_us", 210.0, 0.6)),
     "settle_never": (STARTUP_POST, "startup.txt", startup_case({"vcp": ("step", 350e-6)}), {}, FAILED),
     "settle_no_reset": (STARTUP_POST, "startup.txt", startup_case({}, rise=1.0), {}, FAILED),
+    "settle_phase_stuck": (STARTUP_POST, "startup.txt", startup_case({}, stuck="po2"), {}, FAILED),
     "settle_no_file": (STARTUP_POST, "startup.txt", None, {}, FAILED),
-    "settle_garbled": (STARTUP_POST, "startup.txt", "garbled_outputs.txt", {}, FAILED),
+    "settle_garbled": (STARTUP_POST, "startup.txt", "startup_garbled.txt", {}, FAILED),
+    "settle_no_phase_line": (STARTUP_POST, "startup.txt",
+                             {name: values for name, values in startup_case({}).items() if name != "po1"}, {}, FAILED),
     "settle_columns_missing": (STARTUP_POST, "startup.txt", "outputs_without_vcmo.txt", {}, FAILED),
+    "release_vgp_larger": (STARTUP_POST, "startup.txt", startup_case({}, vg=(0.0012, 0.0006, 0.0018, 0.0009)), {},
+                           ("vg_release_error_mv", 1.8, 0.02)),
+    "release_vgn_larger": (STARTUP_POST, "startup.txt", startup_case({}, vg=(0.0006, 0.0012, 0.0009, 0.0018)), {},
+                           ("vg_release_error_mv", 1.8, 0.02)),
+    "release_error_at_once": (STARTUP_POST, "startup.txt", startup_case({}, vg=(-0.0036, 0.0, 0.0, 0.0)), {},
+                              ("vg_release_error_mv", 3.6, 0.02)),
+    "release_never": (STARTUP_POST, "startup.txt", startup_case({}, release=1.0, plates=35.3e-6), {}, FAILED),
+    "release_too_late": (STARTUP_POST, "startup.txt", startup_case({}, release=470e-6, plates=35.3e-6), {},
+                         FAILED),
     "mc_known": (MC_CAL_POST, None, mc_cal_case(), {},
                  [("ripple_uncal_mv", 8.0, 0.05), ("ripple_cal_mv", 2.0, 0.05), ("offset_uncal_uv", -156.25, 0.01),
                   ("offset_cal_uv", 93.75, 0.01), ("decisions_counted", 12, 0), ("decisions_wrong", 0, 0),

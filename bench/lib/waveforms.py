@@ -1,4 +1,5 @@
 """Waveform measurements of the transient testbenches"""
+import bisect
 import math
 import re
 from pathlib import Path
@@ -70,31 +71,157 @@ def cm_error_mv(columns, vdd):
     return 1e3 * max(errors)
 
 
-def settle_us(time, supply, signals, window, tolerance=10e-3):
+def settle_us(time, supply, biases, chopped, window, edges, blank=5e-6, tolerance=10e-3):
     """Time from the supply's 90 % point until every signal stays within tolerance of its final value
 
-    The final value of each signal is its mean over window (start, end), and
-    a signal still outside its tolerance inside that window has not settled.
+    window (start, end) is the final clock period. A bias is compared with its
+    mean over the window at every point. A chopped level is compared with
+    its value at the same time within the window, except within blank after
+    a phase-line edge. Where only the time within the window is blanked, it
+    must be near the level before those edges or the level after them. A
+    chopped level still off inside the window cannot be seen, so the window
+    must lie well after the settling.
     """
     start, end = window
     if not time[0] <= start < end <= time[-1]:
         raise ValueError(f"window {start:g} to {end:g} s lies outside the run ({time[0]:g} to {time[-1]:g} s)")
+    period = end - start
+    t90 = supply_point(time, supply, window)
 
-    # supply reaching 90 % of its value at the window
-    final_supply = mean_over(time, supply, start, end)
-    t90 = next((t for t, v in zip(time, supply) if v >= 0.9 * final_supply), None)
-    if t90 is None or t90 >= start:
-        raise ValueError("the supply does not reach 90 % before the window")
-
-    # last excursion of each signal
+    # last excursion of each bias
     settled = {}
-    for name, values in signals.items():
+    for name, values in biases.items():
         final = mean_over(time, values, start, end)
         last = max((t for t, v in zip(time, values) if t <= end and abs(v - final) > tolerance), default=time[0])
         if last >= start:
             raise ValueError(f"{name} is still {tolerance * 1e3:g} mV off its final value at {last * 1e6:.1f} us")
         settled[name] = max(0.0, last - t90) * 1e6
+
+    # last excursion of each chopped level outside the blanking
+    edges = sorted(edges)
+    for name, values in chopped.items():
+        last = time[0]
+        for t, v in zip(time, values):
+            if t > end:
+                break
+            if t < t90 or blanked(t, edges, blank):
+                continue
+            same = start + (t - start) % period
+            if blanked(same, edges, blank):
+                first, clear = blanking(same, edges, blank)
+                references = (value_before(time, values, first), interpolate(time, values, clear))
+            else:
+                references = (interpolate(time, values, same),)
+            if all(abs(v - reference) > tolerance for reference in references):
+                last = t
+        settled[name] = max(0.0, last - t90) * 1e6
     return max(settled.values()), settled
+
+
+def supply_point(time, supply, window):
+    """Time at which the supply first reaches 90 % of its mean over window"""
+    start, end = window
+    final = mean_over(time, supply, start, end)
+    t90 = next((t for t, v in zip(time, supply) if v >= 0.9 * final), None)
+    if t90 is None or t90 >= start:
+        raise ValueError("the supply does not reach 90 % before the window")
+    return t90
+
+
+def blanked(moment, edges, blank):
+    """True within blank after any of the sorted edges"""
+    index = bisect.bisect_right(edges, moment)
+    return index > 0 and moment - edges[index - 1] <= blank
+
+
+def blanking(moment, edges, blank):
+    """First edge and end of the run of blanking windows that covers a moment"""
+    last = bisect.bisect_right(edges, moment) - 1
+    first = last
+    while first > 0 and edges[first] - edges[first - 1] <= blank:
+        first -= 1
+    while last + 1 < len(edges) and edges[last + 1] - edges[last] <= blank:
+        last += 1
+    return edges[first], edges[last] + blank
+
+
+def interpolate(time, values, moment):
+    """Value of a piecewise-linear waveform at a moment inside the run"""
+    index = bisect.bisect_left(time, moment)
+    if index == 0:
+        return values[0]
+    if index == len(time):
+        return values[-1]
+    t0, t1 = time[index - 1], time[index]
+    return values[index - 1] + (values[index] - values[index - 1]) * (moment - t0) / (t1 - t0)
+
+
+def phase_edges(time, supply, lines):
+    """Times at which any phase line crosses half the supply, either way"""
+    found = []
+    for values in lines:
+        for k in range(1, len(time)):
+            before = values[k - 1] - 0.5 * supply[k - 1]
+            after = values[k] - 0.5 * supply[k]
+            if (before < 0 <= after) or (before >= 0 > after):
+                found.append(time[k - 1] + before / (before - after) * (time[k] - time[k - 1]))
+    return sorted(found)
+
+
+def final_period(time, supply, lines, end, period):
+    """Clock period before end, in which every phase line must change exactly once each way
+
+    A stuck or missing line then cannot pass as a quiet one.
+    """
+    start = end - period
+    for number, values in enumerate(lines, start=1):
+        relative = [v - 0.5 * s for v, s in zip(values, supply)]
+        ups = [t for t in crossings(time, relative, 0.0) if start < t <= end]
+        downs = [t for t in crossings(time, relative, 0.0, rising=False) if start < t <= end]
+        if len(ups) != 1 or len(downs) != 1:
+            raise ValueError(f"phase line {number} rises {len(ups)} and falls {len(downs)} times "
+                             f"in the final period, not once each")
+    return start, end
+
+
+def glitch_mv(time, values, edges, window, blank=5e-6):
+    """Largest excursion within the blanking after the phase edges of window, against the level before them, in mV
+
+    Edges closer than blank join one group, measured from the sample before its first edge.
+    """
+    start, end = window
+    groups = []
+    for edge in sorted(t for t in edges if start <= t < end):
+        if groups and edge - groups[-1][1] <= blank:
+            groups[-1][1] = edge
+        else:
+            groups.append([edge, edge])
+    if not groups:
+        raise ValueError("no phase edge within the final period")
+    peak = 0.0
+    for first, last in groups:
+        before = value_before(time, values, first)
+        inside = [abs(v - before) for t, v in zip(time, values) if first <= t <= last + blank]
+        peak = max([peak] + inside)
+    return 1e3 * peak
+
+
+def release_error_mv(time, supply, calv, grounds, vcmi, moments=(5e-6, 50e-6), start=0.0):
+    """Larger error of the virtual grounds against VCMI at moments after CALV first falls after start, in mV
+
+    The first moment must lie past the kick that the opening switch gives
+    VCMI, a few hundred ns after CALV falls.
+    """
+    falls = [t for t in crossings(time, [v - 0.5 * s for v, s in zip(calv, supply)], 0.0, rising=False)
+             if t > start]
+    if not falls:
+        raise ValueError("CALV never falls after the supply's 90 % point")
+    release = falls[0]
+    if release + max(moments) > time[-1]:
+        raise ValueError(f"the run ends before {max(moments) * 1e6:g} us after the release at {release * 1e6:.1f} us")
+    errors = [abs(interpolate(time, ground, release + moment) - interpolate(time, vcmi, release + moment))
+              for moment in moments for ground in grounds]
+    return 1e3 * max(errors), release
 
 
 def mean_over(time, values, start, end):
