@@ -307,7 +307,7 @@ explained yet. At first the bias lines VCN and VCP moved 12 mV with it;
 Both parts are now resolved. The offset of vg came from a power-up hold
 that ended before VCMI had settled, and the slow creep at ss_cold from VCMO
 (see the two sections below). The non-overlap glitch is still there (16 to
-25 mV on o1 in the last idle period, back within 2 us), but the startup
+26 mV on o1 in the last idle period, back within 2 us), but the startup
 measure now blanks 5 us after every phase-line edge, so the glitch no
 longer counts as a level that has not settled.
 
@@ -324,15 +324,19 @@ calibration shorted vg again. A timer of a quarter current (four bias units
 in series) released at 87 us at ff_hot with VCMI 1.06 mV off, because the
 timer's inverter trips earliest there.
 
-At ss_cold the supply ramp kicks vg to 0.48 V through Cin, and a vg short
-of 0.3 um width discharged it only by 60 us (vg still 190 mV above VCMI at
-20 us), so VCMI's own settling started late.
+At ss_cold the supply ramp kicks vg to 0.48 V through Cin, and the vg
+short of 0.3 um width discharges it only by about 60 us (vg still 190 mV
+above VCMI at 20 us), so VCMI's own settling starts late there.
 
 Fix: the timer charges 7.5 pF from the same bias unit, which releases the
 short at 104 us at ff_hot, 126 us at tt and 162 us at ss_cold, with VCMI
-within 0.5 mV of its final value, and the vg short devices are 0.9 um wide.
-startup reports the error of vgp and vgn against VCMI 5 us and 50 us after
-the release as an own row of at most 2 mV. The error is read 5 us after
+within 0.6 mV of its final value (0.77 mV at ff, 1.1 V and 70 C, where
+the inverter trips earliest). A vg short of 0.9 um drained the kick by
+40 us at ss_cold and left VCMI within 0.11 mV there, but together with the
+VCMO diodes below it cost the ac testbench the operating point of the
+calibration configuration with four slices at tt, so the short stays at
+0.3 um. startup reports the error of vgp and vgn against VCMI 5 us and
+50 us after the release as an own row of at most 2 mV. The error is read 5 us after
 CALV falls, because the opening switch kicks VCMI by about 1 mV for a few
 hundred ns, which a first version read at the crossing of CALV as a 1.6 mV
 error at tt.
@@ -364,16 +368,20 @@ These diodes also sit on the knife edge of the operating points above. With
 the five-unit timer, this divider stopped the startup testbench at ss_cold
 with a timestep too small at 14.3 us, during slow settling and with no node
 moving faster than 0.14 V/us. Diodes of 0.3 um by 40 um ran that transient
-but cost the op testbench its operating point at tt. With the 7.5 pF timer
-and diodes of 0.15 um by 40 um the op testbench converges at tt, ss_cold
-and ff_hot (both supplies), and startup runs to its end at every corner.
+but cost the op testbench its operating point at tt. With the 7.5 pF timer,
+diodes of 0.15 um by 40 um and the vg short at 0.3 um, the op testbench
+converges at tt, ss_cold and ff_hot (both supplies), the ac testbench at
+the same corners (wide, narrow and, except at ss_cold, the calibration
+configurations, which did not converge there before either), with the
+figures close to those before (pm_cmfb1 at ss_cold in wide mode moved
+from 108.7 to 110.7 deg), and startup runs to its end at every corner.
 
 Startup measure blind to the settled circuit
 --------------------------------------------
 
 The startup measure compared every waveform with its mean over the last
 idle clock period. In each non-overlap o1's common mode rises by 16 to
-25 mV and comes back within 2 us, so o1 never counted as settled at tt and
+26 mV and comes back within 2 us, so o1 never counted as settled at tt and
 ff_hot, although the circuit had settled. The measure now compares o1's and
 the outputs' common mode with the same time within the last clock period,
 and skips 5 us after every edge of the chopper's phase lines, taken from

@@ -37,8 +37,8 @@ xrbn vgn vcmi vrb VSS pseudores
 * The vg short opens with CALV and the plates reconnect with CALP, a few
 * microseconds apart. The input plates are tied to INN rather than left
 * floating, so their charge is that of the input when the vg short opens.
-xsvp vgp calv vcmi VSS sg13_hv_nmos w=0.9u l=0.45u    $ thick oxide, as a thin gate held at a rail leaks into vg, and wide to drain the power-up kick by 40 us at ss_cold
-xsvn vgn calv vcmi VSS sg13_hv_nmos w=0.9u l=0.45u    $ matched to xsvp
+xsvp vgp calv vcmi VSS sg13_hv_nmos w=0.3u l=0.45u    $ thick oxide, a thin gate held at a rail leaks into vg
+xsvn vgn calv vcmi VSS sg13_hv_nmos w=0.3u l=0.45u    $ matched to xsvp
 xsip1 cinp calp INN VSS sg13_lv_nmos w=0.8u l=0.3u    $ as the input chopper
 xsip2 cinp calpb INN VDD sg13_lv_pmos w=0.8u l=0.3u
 xsin1 cinn calp INN VSS sg13_lv_nmos w=0.8u l=0.3u
