@@ -304,12 +304,12 @@ gates were aligned (see the transient stops above), but the drift is not
 explained yet. At first the bias lines VCN and VCP moved 12 mV with it;
 1 pF on each now holds them within 3 mV.
 
-Both parts are now resolved. The offset of vg came from a power-up hold
-that ended before VCMI had settled, and the slow creep at ss_cold from VCMO
-(see the two sections below). The non-overlap glitch is still there (16 to
-26 mV on o1 in the last idle period, back within 2 us), but the startup
-measure now blanks 5 us after every phase-line edge, so the glitch no
-longer counts as a level that has not settled.
+The offset of vg came from a power-up hold that ended before VCMI had
+settled, which is resolved, and the slow creep at ss_cold comes from VCMO,
+which is still open (see the two sections below). The non-overlap glitch
+is still there (16 to 26 mV on o1 in the last idle period, back within
+2 us), but the startup measure now blanks 5 us after every phase-line
+edge, so the glitch no longer counts as a level that has not settled.
 
 Power-up hold shorter than VCMI's settling
 ------------------------------------------
@@ -330,11 +330,12 @@ above VCMI at 20 us), so VCMI's own settling starts late there.
 
 Fix: the timer charges 7.5 pF from the same bias unit, which releases the
 short at 104 us at ff_hot, 126 us at tt and 162 us at ss_cold, with VCMI
-within 0.6 mV of its final value (0.77 mV at ff, 1.1 V and 70 C, where
-the inverter trips earliest). A vg short of 0.9 um drained the kick by
+within 0.8 mV of its final value (0.77 mV at ff, 1.1 V and 70 C, where
+the inverter trips earliest, in a run with the stronger VCMO divider
+below). A vg short of 0.9 um drained the kick by
 40 us at ss_cold and left VCMI within 0.11 mV there, but together with the
-VCMO diodes below it cost the ac testbench the operating point of the
-calibration configuration with four slices at tt, so the short stays at
+stronger VCMO divider below it cost the ac testbench the operating point of
+the calibration configuration with four slices at tt, so the short stays at
 0.3 um. startup reports the error of vgp and vgn against VCMI 5 us and
 50 us after the release as an own row of at most 2 mV. The error is read 5 us after
 CALV falls, because the opening switch kicks VCMI by about 1 mV for a few
@@ -354,27 +355,31 @@ condition, so the larger capacitor leaves the operating point as it was.
 Slow output common-mode reference at ss_cold
 --------------------------------------------
 
-VCMO came from four stacked diodes of 0.15 um by 10 um, which carry 0.46 nA
+VCMO comes from four stacked diodes of 0.15 um by 10 um, which carry 0.46 nA
 at tt and 9 pA at ss_cold. During the power-up hold VCMO also holds the Cfb
-plates, so at ss_cold it was still 230 mV low 110 us after the supply and
-settled only about 190 us after it, and the output common mode, which
-follows VCMO through CMFB2, settled last (278 us). With the longer hold the
-same happened at tt. The plates then also carried the wrong charge into the
-release. VCMO is now two diodes of 0.15 um by 40 um, which carry 4 nA at
-ss_cold, 14 nA at tt and 29 nA at ff_hot (17 nW at tt), and settles within
-35 us of the supply's 90 % point at every corner.
+plates, so at ss_cold it is still 230 mV low 110 us after the supply, and
+with the hold of 162 us it settles only 214 us after the supply's 90 %
+point. The output common mode, which follows VCMO through CMFB2, is still
+moving at the end of the idle window, and startup reads 390 us at ss_cold.
+The plates also carry the wrong charge into the release, which leaves vg
+1.6 mV above VCMI 50 us later. This is open.
 
-These diodes also sit on the knife edge of the operating points above. With
-the five-unit timer, this divider stopped the startup testbench at ss_cold
-with a timestep too small at 14.3 us, during slow settling and with no node
-moving faster than 0.14 V/us. Diodes of 0.3 um by 40 um ran that transient
-but cost the op testbench its operating point at tt. With the 7.5 pF timer,
-diodes of 0.15 um by 40 um and the vg short at 0.3 um, the op testbench
-converges at tt, ss_cold and ff_hot (both supplies), the ac testbench at
-the same corners (wide, narrow and, except at ss_cold, the calibration
-configurations, which did not converge there before either), with the
-figures close to those before (pm_cmfb1 at ss_cold in wide mode moved
-from 108.7 to 110.7 deg), and startup runs to its end at every corner.
+Two diodes of 0.15 um by 40 um (4 nA at ss_cold, 14 nA at tt and 29 nA at
+ff_hot, 17 nW at tt) settle VCMO within 35 us of the supply's 90 % point at
+every corner, and with them startup read 134.6, 159.1 and 165.5 us at tt,
+ss_cold and ff_hot, with vg_release_error at 0.31, 0.80 and 0.37 mV. The
+op testbench converged with them at all three corners, and so did the ac
+testbench (wide, narrow and, except at ss_cold, the calibration
+configurations). But the operating point of the func testbench at ss_cold
+then failed (too many iterations without convergence, no time point),
+which the old divider passes, so the change was taken out. Like the
+timer above, these diodes sit on a knife edge of the operating points.
+With a five-unit timer they stopped the startup testbench at ss_cold with
+a timestep too small at 14.3 us, while no node moved faster than 0.14 V/us,
+and diodes of 0.3 um by 40 um cost the op testbench its operating point at
+tt. A stronger VCMO needs start values or a defined start in the
+testbenches that take an operating point, or a divider that the solver
+finds as easily as the present one.
 
 Startup measure blind to the settled circuit
 --------------------------------------------

@@ -240,8 +240,8 @@ list (``signoff/pending``).
        the supply until VCMI has settled (see DR23) and releases them in the
        calibration's order.
      - startup from a 10 us supply ramp
-     - startup settles in 134.6, 159.1 and 165.5 us at tt, ss_cold and
-       ff_hot (runs outside CI)
+     - startup settles in 168.2 and 167.5 us at tt and ff_hot and in
+       390 us at ss_cold (runs outside CI; pending)
    * - DR22
      - major
      - A group with no offset leaves CMP undefined.
@@ -261,13 +261,13 @@ list (``signoff/pending``).
        final value at tt, so vg kept that error and o1 sat about 60 mV below
        VB2 until calibration.
      - The hold timer charges 7.5 pF and releases 104 to 162 us after the
-       supply, and VCMO comes from two stronger diodes, so that VCMI, vg
-       and VCMO have settled at the release.
+       supply, so that VCMI and vg have settled at the release. VCMO, which
+       holds the Cfb plates, still settles slowly at ss_cold (open).
      - startup row vg_release_error (vg against VCMI 5 and 50 us after the
        release, at most 2 mV)
-     - 0.31, 0.80 and 0.37 mV at tt, ss_cold and ff_hot, with VCMI within
-       0.6 mV of its final value at the release, and 0.75 mV with VCMI
-       0.77 mV off at ff, 1.1 V and 70 C (runs outside CI)
+     - 0.46, 1.64 and 0.36 mV at tt, ss_cold and ff_hot, with VCMI within
+       0.8 mV of its final value at the release (runs outside CI); at
+       ss_cold most of the error comes from the late VCMO
    * - DR24
      - major
      - The startup measure compared o1 with its mean over the last period,
@@ -276,8 +276,9 @@ list (``signoff/pending``).
        clock period, outside 5 us after every phase-line edge. The biases
        stay continuous, and the glitch's peak is printed as o1_glitch_mv.
      - startup row startup, test cases of the measure
-     - 134.6, 159.1 and 165.5 us at tt, ss_cold and ff_hot, glitch 18.1,
-       26.4 and 16.6 mV (runs outside CI)
+     - 168.2 and 167.5 us at tt and ff_hot, 390 us at ss_cold, where VCMO
+       settles late (pending), glitch 18.2, 19.6 and 16.6 mV (runs outside
+       CI)
    * - DR29
      - critical
      - An uncalibrated window that starts at time zero after an .ic on vg

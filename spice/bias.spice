@@ -53,12 +53,11 @@ XN6 VBP VBN VSS VSS sg13_lv_nmos w=1u l=4u         $ 25 nA
 XP6 VBP VBP VDD VDD sg13_lv_pmos w=1u l=4u          $ PMOS bias unit
 
 * output common-mode reference
-* Two equal diodes, each in its own well, halve the supply whatever the
-* corner. Four diodes of 0.15u/10u carried only 9 pA at ss_cold, and the
-* Cfb plates that VCMO holds until the power-up release then took more than
-* 150 us to charge.
-XH1 VCMO VCMO VDD VDD sg13_lv_pmos w=0.15u l=40u     $ 4 nA at ss_cold, 14 nA at tt, 29 nA at ff_hot
-XH2 VSS VSS VCMO VCMO sg13_lv_pmos w=0.15u l=40u     $ matched to XH1
+* Four equal diodes, each in its own well, halve the supply whatever the corner.
+XH1 h1 h1 VDD VDD sg13_lv_pmos w=0.15u l=10u         $ long and narrow, a few nA
+XH2 VCMO VCMO h1 h1 sg13_lv_pmos w=0.15u l=10u
+XH3 h3 h3 VCMO VCMO sg13_lv_pmos w=0.15u l=10u
+XH4 VSS VSS h3 h3 sg13_lv_pmos w=0.15u l=10u
 
 * Decouple the cascode levels. Every chopper edge kicks the slice cascode
 * gates through their gate-drain capacitance while the slice outputs float
