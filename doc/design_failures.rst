@@ -382,6 +382,18 @@ tt. A stronger VCMO needs start values or a defined start in the
 testbenches that take an operating point, or a divider that the solver
 finds as easily as the present one.
 
+A second attempt took the same two diodes after the transient testbenches
+had moved to gmin of 1e-14, which the extracted array needs. The func
+operating point at ss_cold then converged (20 us harness, ss_cold, tt and
+ff_hot), startup at ss_cold read 159.1 us, and ac at ss_cold and ff_hot met
+every row, but on the extracted array the op testbench at tt and the ac
+calibration configuration with one slice at tt lost their operating points.
+A third attempt with longer diodes (0.15 um by 60 and 80 um) read 154.2 and
+148.5 us at ss_cold, and the ac calibration configuration at tt still found
+no operating point, also with gmin of 1e-13 or 1e-15 or without noopiter.
+The four-diode divider stays, and startup at ss_cold stays open (runs
+outside CI of the extracted array, main after 0d8d4c8).
+
 Startup measure blind to the settled circuit
 --------------------------------------------
 
