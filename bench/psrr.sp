@@ -10,6 +10,10 @@ almslice psrr: supply rejection at 200 Hz after power-up calibration
 * release chain after CAL falls on both samples of a run at ss_cold.
 .option method=gear reltol=1e-4
 
+* Take gmin at 1e-14, as the other transients do, because with the default
+* the operating point of the extracted array failed every gmin and source step.
+.option gmin=1e-14
+
 * DONE comes 16 clock periods after the first rising CLK edge past RST_N
 * (CAL rises on the third edge and lasts 14 periods), so the windows are
 * placed from that count. The supply window starts tsettle after DONE, plus
