@@ -25,9 +25,12 @@ def main():
     print(f"plot_layout: reading {args.gds}", flush=True)
     view = lay.LayoutView()
     view.load_layout(args.gds, True)
-    properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), LAYER_PROPERTIES)
-    if os.path.exists(properties):
-        view.load_layer_props(properties)
+    if "PDK_ROOT" not in os.environ:
+        sys.exit("plot_layout: PDK_ROOT is not set, so the kit's layer colours cannot be found")
+    properties = os.path.join(os.environ["PDK_ROOT"], LAYER_PROPERTIES)
+    if not os.path.exists(properties):
+        sys.exit(f"plot_layout: no layer properties {properties}")
+    view.load_layer_props(properties)
     view.max_hier()
 
     # hide implants, markers and texts

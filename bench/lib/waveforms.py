@@ -160,12 +160,14 @@ def phase_edges(time, supply, lines):
     """Times at which any phase line crosses half the supply, either way"""
     found = []
     for values in lines:
-        for k in range(1, len(time)):
-            before = values[k - 1] - 0.5 * supply[k - 1]
-            after = values[k] - 0.5 * supply[k]
-            if (before < 0 <= after) or (before >= 0 > after):
-                found.append(time[k - 1] + before / (before - after) * (time[k] - time[k - 1]))
+        relative = half_supply(values, supply)
+        found += crossings(time, relative, 0.0) + crossings(time, relative, 0.0, rising=False)
     return sorted(found)
+
+
+def half_supply(values, supply):
+    """A logic line against half the supply, so that its edges cross zero"""
+    return [v - 0.5 * s for v, s in zip(values, supply)]
 
 
 def final_period(time, supply, lines, end, period):
@@ -175,7 +177,7 @@ def final_period(time, supply, lines, end, period):
     """
     start = end - period
     for number, values in enumerate(lines, start=1):
-        relative = [v - 0.5 * s for v, s in zip(values, supply)]
+        relative = half_supply(values, supply)
         ups = [t for t in crossings(time, relative, 0.0) if start < t <= end]
         downs = [t for t in crossings(time, relative, 0.0, rising=False) if start < t <= end]
         if len(ups) != 1 or len(downs) != 1:
@@ -212,8 +214,7 @@ def release_error_mv(time, supply, calv, grounds, vcmi, moments=(5e-6, 50e-6), s
     The first moment must lie past the kick that the opening switch gives
     VCMI, a few hundred ns after CALV falls.
     """
-    falls = [t for t in crossings(time, [v - 0.5 * s for v, s in zip(calv, supply)], 0.0, rising=False)
-             if t > start]
+    falls = [t for t in crossings(time, half_supply(calv, supply), 0.0, rising=False) if t > start]
     if not falls:
         raise ValueError("CALV never falls after the supply's 90 % point")
     release = falls[0]
