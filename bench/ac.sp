@@ -62,13 +62,15 @@ CLN outn 0 4.5p
 * Miller plates in the calibration configuration
 * With CAL the input-side plates of the Miller capacitors float by design.
 * At ss_cold only femtoamperes of switch leakage set their DC level, and
-* Newton never converges on them. Tie each plate through 1 TOhm to a copy of
-* its stage-2 input, its own level in normal operation. The copy draws nothing
-* from the amplifier, and 1 TOhm against 40 pF is open above 4 mHz.
+* Newton never converges on them. Tie each plate through 10 GOhm to a copy of
+* its stage-2 input, its own level in normal operation, where the closed
+* switch leaves no voltage across the tie. 10 GOhm against 40 pF is open above
+* 0.4 Hz. With 1 TOhm the extracted array's one-slice configuration at tt
+* still found no operating point.
 EMPA mpaq 0 xamp.s2p 0 1
 EMNA mnaq 0 xamp.s2n 0 1
-RMPA mpaq xamp.xstage2.mpa 1T
-RMNA mnaq xamp.xstage2.mna 1T
+RMPA mpaq xamp.xstage2.mpa 10G
+RMNA mnaq xamp.xstage2.mna 10G
 
 
 * differential loop, opened at the feedback chopper input

@@ -609,6 +609,13 @@ calibration configuration now converge from gmin stepping, in 5 to 18 s each,
 and the normal-mode figures at ss_cold are as before (40.10 and 40.04 dB,
 1004 and 190.7 Hz, 76.56 and 87.11 deg).
 
+On the extracted array the one-slice configuration at tt again found no
+operating point through 1 TOhm and used its whole time-out in CI (run of
+286d581). With 10 GOhm, still open above 0.4 Hz against 40 pF, all six
+calibration runs converge at tt, ss_cold and ff_hot on the extraction, and
+the figures equal those of the runs that converged with 1 TOhm (86.09 and
+68.10 deg for CMFB1 at tt).
+
 Slice operating points of mc_cal at ss_cold
 -------------------------------------------
 

@@ -293,9 +293,10 @@ list (``signoff/pending``).
      - The nodes without a solution are the input-side plates of the
        stage-2 Miller capacitors, which float by design in CAL and see only
        femtoamperes of leakage at 0 C. The ac testbench ties each through
-       1 TOhm to a unity copy of its stage-2 input, its level in normal
-       operation, which is open above 4 mHz against 40 pF. The comparator's
-       latch was not the cause.
+       10 GOhm to a unity copy of its stage-2 input, its level in normal
+       operation, which is open above 0.4 Hz against 40 pF (1 TOhm was not
+       enough for the extracted array at tt). The comparator's latch was not
+       the cause.
      - ac with cal_slices 1 and 4 at every corner
      - met; the runs at ss_cold take 15 to 18 s each instead of the 8-minute
        time-out (see DR4 for the figures)
