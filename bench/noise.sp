@@ -4,8 +4,10 @@ almslice noise: input-referred spot noise at 10 kHz, choppers held
 .option method=gear reltol=1e-3 gmin=1e-14
 
 * The operating point at ss_cold needs more Newton and source steps than the
-* defaults allow.
-.option itl1=1000 itl6=200
+* defaults allow. Start from gmin stepping, as ac does, because plain Newton
+* iterations from zero found no operating point at tt on the extracted array
+* with its gate tracks re-routed.
+.option itl1=1000 itl6=200 noopiter
 
 .param wide=1
 

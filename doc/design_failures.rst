@@ -574,6 +574,34 @@ likely cause is the order in which the solver works through the matrix, and
 the operating point of the four-slice calibration configuration is marginal
 at tt, as it already was at ss_cold. This is open.
 
+Offset from uneven gate tracks in the drawn array
+-------------------------------------------------
+
+The first drawing packed each row's Metal3 channel by left edge alone. A
+slice's gate tracks run the length of their row, and they landed beside
+whatever net of the slice came next: in slice 0 gp lay beside the tail
+(34.9 fF) and gn beside dp1 (31.0 fF), against 3.5 fF from gn to the tail,
+and the NMOS channel had the same kind of unevenness. mc_cal without mismatch
+on that extraction read 88.77 mV of uncalibrated ripple, with vgp 1.1 mV above
+vgn and o1 32 mV apart through the idle chopping, against 0.99 uV on the
+schematic, and a calibrated floor of 0.33 mV against 0.85 uV (CI run of
+085ef2a, and a schematic run outside CI). The operating points of a slice
+alone read no offset, because the error needs the chopping, and the offset
+flips with FLP like a device offset, so calibration cancelled most of it and
+no row failed. It was found by reading the uncalibrated ripple of the run
+without mismatch, and the neighbours of each gate track in the extraction.
+Each slice's tracks now get channel tracks of their own in a mirrored order
+(tail, dp1, gp, gn, dp2 under the PMOS row; dn1, gp, gn, dn2 under the NMOS
+row) that no other net reuses. gp and gn of a slice now differ by at most
+5 fF, the array grew from 11,908 to 12,132 um2, VIP and VIN gained about
+65 fF each beside the static FLP lines (vg_cap 1.158 pF at tt against 0.918),
+and the same run reads 4.84 mV uncalibrated and 0.054 mV calibrated (signoff
+sim at tt outside CI). On the re-routed extraction the noise testbench at tt
+and op at ss_cold found no operating point from plain Newton iterations and
+fell back to a transient one. Both now start from gmin stepping, as ac
+already did, and converge at tt, ss_cold and ff_hot (64.32, 70.37 and
+62.99 nV/rtHz).
+
 Miller plates without a DC level in calibration
 -----------------------------------------------
 

@@ -388,6 +388,14 @@ for net in sorted(rows_of_net, key=lambda n: (-len(rows_of_net[n]), n)):
     risers[net] = candidate * PITCH
 
 
+# The gate tracks of a slice run the length of their row. Packed by left edge alone they sat
+# beside other nets of the slice unevenly (in one slice 35 fF from gp to the tail against 4 fF
+# from gn), and a chopped array then showed an offset of about 1 mV that no device mismatch
+# makes. So each slice's tracks get their own channel tracks in a mirrored order, gp and gn side
+# by side, each beside the drain of its own half, and no other net reuses those tracks.
+PAIR_TRACKS = {0: ("tail", "dp1", "gp", "gn", "dp2"), 1: ("dn1", "gp", "gn", "dn2")}
+
+
 def pack(pins, index):
     spans = {}
     for net, x, _ in pins:
@@ -402,9 +410,28 @@ def pack(pins, index):
         if high - low < 0.6:
             middle = 0.5 * (low + high)
             spans[net] = (middle - 0.3, middle + 0.3)
+    rank = {}
+    for k in range(SLICES):
+        for order, name in enumerate(PAIR_TRACKS.get(index, ())):
+            if f"s{k}_{name}" in spans:
+                rank[f"s{k}_{name}"] = (k, order)
+    group_low = {}
+    for net, (k, _) in rank.items():
+        group_low[k] = min(group_low.get(k, spans[net][0]), spans[net][0])
+
+    def key(item):
+        net, (low, _) = item
+        if net in rank:
+            k, order = rank[net]
+            return (group_low[k], 0, order, net)
+        return (low, 1, 0, net)
     tracks = []
     assigned = {}
-    for net, (low, high) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
+    for net, (low, high) in sorted(spans.items(), key=key):
+        if net in rank:
+            tracks.append(float("inf"))
+            assigned[net] = len(tracks) - 1
+            continue
         for number, end in enumerate(tracks):
             if end + 2 * CAP + 0.25 <= low:
                 tracks[number] = high
