@@ -593,14 +593,18 @@ without mismatch, and the neighbours of each gate track in the extraction.
 Each slice's tracks now get channel tracks of their own in a mirrored order
 (tail, dp1, gp, gn, dp2 under the PMOS row; dn1, gp, gn, dn2 under the NMOS
 row) that no other net reuses. gp and gn of a slice now differ by at most
-5 fF, the array grew from 11,908 to 12,132 um2, VIP and VIN gained about
-65 fF each beside the static FLP lines (vg_cap 1.158 pF at tt against 0.918),
+5 fF, the array grew from 11,908 to 12,132 um2, VIP and VIN gained 72 and
+63 fF beside the static FLP lines (vg_cap 1.158 pF at tt against 0.918),
 and the same run reads 4.84 mV uncalibrated and 0.054 mV calibrated (signoff
 sim at tt outside CI). On the re-routed extraction the noise testbench at tt
 and op at ss_cold found no operating point from plain Newton iterations and
 fell back to a transient one. Both now start from gmin stepping, as ac
 already did, and converge at tt, ss_cold and ff_hot (64.32, 70.37 and
-62.99 nV/rtHz).
+62.99 nV/rtHz). In the CI run of 47f32eb, psrr's mismatch sample 3 stopped
+with a timestep too small at 1.8086 ms, 8.6 us after CAL fell, in the clock's
+release chain, like the stops of the second cut. The same sample ran mc_cal
+to its end, and every psrr sample had run on the array as first drawn. This
+is open.
 
 Miller plates without a DC level in calibration
 -----------------------------------------------

@@ -156,8 +156,7 @@ at each virtual ground, which lowers the loop gain: bw_wide falls from 1119,
 1004 and 1281 Hz to 900.2, 676.1 and 1194.8 Hz at tt, ss_cold and ff_hot,
 bw_narrow from 213.8, 190.7 and 248.8 Hz to 184.6, 144.8 and 238.7 Hz, and
 the noise rises from 57.23, 58.61 and 59.21 nV/rtHz to 63.35, 69.34 and
-61.99. cm_error grows from 47.97 to 57.16 mV and startup at ss_cold from
-288.6 to 390 us (both pending). The mismatch draws of the extracted devices
+61.99. cm_error grows from 47.97 to 57.16 mV (pending). The mismatch draws of the extracted devices
 differ from the schematic's, and the first drawing of the array added an
 offset of its own while chopping (see Slice array layout), so the ripple
 means (108.7 and 10.63 mV against 67.18 and 12.23 mV) do not compare sample
@@ -264,7 +263,9 @@ tt it reads 102.1, 115.1, 106.1, 107.5, 105.4, 103.3, 99.0 and 112.1 dB
 extraction of the array as first drawn (CI run of 085ef2a), worst 94.6 dB on
 sample 8. In that run psrr's operating point converged only through ngspice's
 transient fallback, which signoff notes; the 1.8 ms of power-up and
-calibration before the supply window start from it. With the
+calibration before the supply window start from it. On the re-routed array
+(CI run of 47f32eb) sample 3 stopped with a timestep too small 8.6 us after
+CAL fell, in the clock's release chain, and gave no figure (pending). With the
 supply window 0.5 ms and 1.5 ms after DONE the figure differs by 3.8 and
 4.0 dB on the first two samples (runs outside CI of a7ceea3 with trapezoidal
 integration), against 1 dB, because the differential output is still
