@@ -49,16 +49,6 @@ def limit_text(row):
     return text.strip() + (" (stretch)" if row.get("stretch") else "")
 
 
-def value_status(row, value, status):
-    """Status of one figure of a row: a row that fails at one corner is met at another"""
-    if row.get("stretch") or not ("min" in row or "max" in row):
-        return status
-    inside = row.get("min", value) <= value <= row.get("max", value)
-    if inside:
-        return "met"
-    return "not met" + (", pending" if status.endswith(", pending") else "")
-
-
 def cell(text):
     """Text safe inside a Markdown table cell"""
     return str(text).replace("|", "/").replace("\n", " ")
@@ -109,7 +99,7 @@ def main():
             figure = f"{float(value['value']):.4g} {value['unit']}"
             view = args.view if args.view and value["netlist"] == "schematic" else value["netlist"]
             lines.append(f"| {row['name']} | {limit_text(row)} | {value['where']} | {figure} "
-                         f"| {value_status(row, float(value['value']), status)} | {cell(view)} |")
+                         f"| {status} | {cell(view)} |")
         if not found:
             why = reasons[0] if reasons else (item["text"] if item else "not run")
             lines.append(f"| {row['name']} | {limit_text(row)} | | none: {cell(why)} | {status} | |")
