@@ -33,7 +33,7 @@ module almslice_comparator #(
     settle = $exp(-2.0 * STEP / (CO1 * RO1));
   end
 
-  function automatic real output_slope(input real o1_now);
+  function real output_slope(input real o1_now);
     real drive;
     drive = GM2 * (o1_now - VOS2) / (2.0 * I2);
     if (drive > 20.0)       output_slope = 2.0 * I2 / CL;

@@ -31,7 +31,8 @@ module almslice_model #(
     input  logic       rst_n,
     input  logic       mode,
     input  logic       restart,  // a rising edge balances every node
-    input  logic       fine,     // step finely through the next half periods
+    input  logic       fine,     // sample the half periods from here on for the ripple meter
+    input  realtime    meter_start,
     input  real        vos0, vos1, vos2, vos3, vos4, vos5, vos6, vos7,
     output real        out,      // OUTP - OUTN
     output logic [7:0] en,
@@ -110,7 +111,7 @@ module almslice_model #(
     end
   end
 
-  task automatic balance();
+  task balance();
     vg = 0.0;
     x = 0.0;
     vd = 0.0;
@@ -126,7 +127,7 @@ module almslice_model #(
   //   vd:  s cfb dvg + cm dx + (cl + cm + cfb) dvd      = gm_stage2 (x - vos_stage2)
   // where s is the chopper sign. The offset current and vos_stage2 ride along as
   // constant states, so one exponential serves every draw.
-  task automatic build_propagators(input real gm_sum);
+  task build_propagators(input real gm_sum);
     real a [3][5];
     int sign;
     for (int index = 0; index < 4; index++) begin
@@ -161,7 +162,7 @@ module almslice_model #(
   // Chopper edge: charge is kept on vg, on the stage-2 input and on the
   // outputs while every chopper swaps its pair. co1 sits on the slice side
   // of the output chopper, so its charge changes sign.
-  task automatic build_jumps();
+  task build_jumps();
     real earlier [3][3];
     int sign;
     for (int index = 0; index < 2; index++) begin
@@ -184,7 +185,7 @@ module almslice_model #(
   endtask
 
   // inverse of matrix3 into inverse3
-  task automatic invert3();
+  task invert3();
     real det;
     det = matrix3[0][0] * (matrix3[1][1] * matrix3[2][2] - matrix3[1][2] * matrix3[2][1])
         - matrix3[0][1] * (matrix3[1][0] * matrix3[2][2] - matrix3[1][2] * matrix3[2][0])
@@ -202,7 +203,7 @@ module almslice_model #(
   endtask
 
   // exp(generator) into sum, by scaling, Taylor series and squaring
-  task automatic exponential();
+  task exponential();
     real norm, row;
     int squarings;
     norm = 0.0;
@@ -241,7 +242,7 @@ module almslice_model #(
     end
   endtask
 
-  task automatic multiply_power();
+  task multiply_power();
     for (int r = 0; r < N; r++)
       for (int c = 0; c < N; c++) begin
         product[r][c] = 0.0;
@@ -250,7 +251,7 @@ module almslice_model #(
   endtask
 
   // advance the state by one half period or one fine step
-  task automatic advance(input int index);
+  task advance(input int index);
     real state [N];
     real next [3];
     if (gm_total != gm_cached) build_propagators(gm_total);
@@ -264,7 +265,32 @@ module almslice_model #(
     vg = next[0]; x = next[1]; vd = next[2];
   endtask
 
-  task automatic publish();
+  // ripple meter: extremes of each of three whole periods from meter_start
+  real span_low [3];
+  real span_high [3];
+  int  span_count [3];
+
+  always @(posedge fine) begin
+    for (int p = 0; p < 3; p++) begin
+      span_low[p] = 1e9;
+      span_high[p] = -1e9;
+      span_count[p] = 0;
+    end
+  end
+
+  task record(input realtime moment, input real value);
+    real position;
+    position = (moment - meter_start) * 1e-9 / (2.0 * Half);
+    for (int p = 0; p < 3; p++) begin
+      if (position > p - 1e-6 && position < p + 1.0 + 1e-6) begin
+        if (value < span_low[p]) span_low[p] = value;
+        if (value > span_high[p]) span_high[p] = value;
+        span_count[p]++;
+      end
+    end
+  endtask
+
+  task publish();
     out = vd + phase * 0.5 * floor;
   endtask
 
@@ -288,6 +314,7 @@ module almslice_model #(
         else $fatal(1, "chopper edge %0.3f us later the last step, not a half period", elapsed * 1e6);
       end
       publish();
+      if (fine) record($realtime, out);
 
       // swap the choppers
       begin
@@ -301,17 +328,17 @@ module almslice_model #(
       phase = -phase;
       last = $realtime;
 
-      // fine steps through this half period
+      // samples through this half period for the ripple meter
       if (fine) begin
+        real keep [3];
         int steps;
+        keep[0] = vg; keep[1] = x; keep[2] = vd;
         steps = $rtoi(Half / fine_step + 0.5);
         for (int k = 1; k < steps; k++) begin
-          #(fine_step * 1e9);
-          if (cal) break;
           advance(((phase > 0) ? 0 : 1) + 2);
-          last = $realtime;
-          publish();
+          record(last + k * fine_step * 1e9, vd + phase * 0.5 * floor);
         end
+        vg = keep[0]; x = keep[1]; vd = keep[2];
       end
     end else begin
       phase = clk ? 1 : -1;

@@ -50,6 +50,7 @@ module almslice_model_tb #(
   logic mode = 1'b1;
   logic restart = 1'b0;
   logic fine = 1'b0;
+  realtime meter_start = 0;
   real  vos [8];
   real  out;
   logic [7:0] en, flp;
@@ -61,7 +62,7 @@ module almslice_model_tb #(
       .gm_stage2(gm_stage2), .i2(i2), .vos_stage2(vos_stage2), .cl(cl), .floor(floor), .vin(vin),
       .hyst(hyst), .fine_step(fine_step)
   ) dut (
-      .clk(clk), .rst_n(rst_n), .mode(mode), .restart(restart), .fine(fine),
+      .clk(clk), .rst_n(rst_n), .mode(mode), .restart(restart), .fine(fine), .meter_start(meter_start),
       .vos0(vos[0]), .vos1(vos[1]), .vos2(vos[2]), .vos3(vos[3]),
       .vos4(vos[4]), .vos5(vos[5]), .vos6(vos[6]), .vos7(vos[7]),
       .out(out), .en(en), .flp(flp), .cal(cal), .done(done), .cmp(cmp)
@@ -83,25 +84,18 @@ module almslice_model_tb #(
   // mean peak-to-peak over three whole periods, sampled every fine step
   task automatic measure(input realtime start, output real ripple);
     int per_period;
-    real low, high;
-    realtime moment;
     per_period = $rtoi(Period / fine_step + 0.5);
     if (start - 1e9 * Period < $realtime) $fatal(1, "window at %0.4f ms starts too early", start * 1e-6);
     #(start - 1e9 * Period - $realtime);
+    meter_start = start;
     fine = 1'b1;
+    #(1e9 * 4.1 * Period);
+    fine = 1'b0;
     ripple = 0.0;
     for (int p = 0; p < 3; p++) begin
-      low = 1e9;
-      high = -1e9;
-      for (int k = 0; k <= per_period; k++) begin
-        moment = start + 1e9 * (p * Period + k * fine_step) + 0.001;
-        if (moment > $realtime) #(moment - $realtime);
-        if (out < low) low = out;
-        if (out > high) high = out;
-      end
-      ripple += (high - low) / 3.0;
+      if (dut.span_count[p] < per_period) $fatal(1, "only %0d samples in period %0d of the window", dut.span_count[p], p + 1);
+      ripple += (dut.span_high[p] - dut.span_low[p]) / 3.0;
     end
-    fine = 1'b0;
   endtask
 
   // one amplifier from a balanced start: idle, calibration, settling

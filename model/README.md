@@ -1,0 +1,97 @@
+## Real-number model
+
+The model (`model/almslice_model.sv`) describes the amplifier by its
+differential voltages: vg at the virtual grounds, x at the stage-2 inputs
+and vd = OUTP - OUTN. Slice k is a transconductance gm_k with an input offset
+vos_k, so the enabled slices give a current into o1 of
+
+    I1 = sum over enabled k of gm_k (vg + f_k vos_k),   f_k = -1 where FLP[k] is set
+
+The input, feedback and output choppers share the sign s = +1 while CLK is
+high. Between two edges the circuit is linear with constant inputs:
+
+    (cin + cp + cfb) dvg/dt + s cfb dvd/dt                    = 0
+    (co1 + cm) dx/dt + cm dvd/dt                              = s I1 - 2 x / ro1
+    s cfb dvg/dt + cm dx/dt + (cl + cm + cfb) dvd/dt          = gm_stage2 (x - vos_stage2)
+
+The model solves these in closed form over each half period with a matrix
+exponential, so a run of several milliseconds costs a few hundred edges. At
+each edge every chopper swaps its pair while the charge on vg, on the
+stage-2 inputs and on the outputs is kept. Because co1 sits on the slice side
+of the output chopper, its charge changes sign at the edge. The ripple is
+sampled every `fine_step` (0.5 us) only within the measurement windows, and
+measured as the transistor testbenches measure it: the mean over three whole
+clock periods of the peak-to-peak value of OUTP - OUTN. The floor enters as
+a square wave of its peak-to-peak value in phase with the choppers.
+
+In calibration the loop is parked and the controller's own RTL
+(`rtl/almslice_cal.sv`, unchanged) drives the comparator model
+(`model/almslice_comparator.sv`). While CLK is high, o1 and the outputs are
+equalized. In the low half the group current charges o1 (co1 each side, ro1
+across), stage 2 drives the outputs with gm_stage2 (x - vos_stage2),
+limited to i2 a side, into cl, and the readout follows the sign of
+OUTP - OUTN with 3.6 mV of hysteresis (`hyst`). The controller samples CMP
+at the rising edge. The release leaves every node balanced.
+
+### The output waveform
+
+The output is not a bare triangle. The stage-2 input must carry
+x = (cl + cm) I / (cm gm_stage2) to ramp the output at I / cm, and that
+voltage changes sign with the chopper. Through the Miller capacitor it
+appears at the output as a step of 2 (cl + cm) I / (cm gm_stage2) at every
+edge, opposite to the ramp that follows, which settles with about
+cl / gm_stage2 (a few microseconds). The step is the right-half-plane zero of
+the Miller stage (gm_stage2 / cm). Seen at o1, the same voltage is nearly
+constant (o1 = s x), so o1p - o1n sits tens of millivolts off zero, with the
+stage-2 offset as a square wave on top. The feedback chopper returns the
+step to vg in phase with the offset, which raises the ramp by about 20 %.
+With gm_stage2 = 0.84 uS the step is about twice the triangle, and the
+ripple is about 2.6 to 2.9 times the bare triangle Gm1 Vos / (2 fclk cm).
+
+### Parameters
+
+| Name | Meaning | Unit | Model bench | calstats |
+|---|---|---|---|---|
+| fclk | chopper and calibration clock | Hz | deck | file |
+| gm0 .. gm7 | transconductance of each slice alone, in place | S | transistors, same sample | file |
+| vos0 .. vos7 | offset of each slice alone, in place, positive makes CMP high | V | transistors, same sample | drawn |
+| cm, cin, cfb | Miller, input and feedback capacitance of one side | F | design | file |
+| cp | other capacitance on one virtual ground | F | extraction | file |
+| co1 | one o1 node to ground | F | design | file |
+| ro1 | o1p to o1n, every slice enabled | Ohm | transistors | file |
+| gm_stage2 | one stage-2 input device | S | transistors | file |
+| i2 | current of one stage-2 side | A | design | file |
+| vos_stage2 | stage-2 offset referred to o1 | V | transistors | file |
+| cl | load of one output with the readout | F | design | file |
+| floor | calibrated ripple of a run without mismatch, peak to peak | V | transistors | file |
+| sigma | offset sigma of one slice | V | not used | file or `--sigma` |
+| tidle, trst, tsettle | idle time, RST_N rise, settling after DONE | s | deck | file |
+| vin | DC input difference (default 0) | V | not used | not used |
+| hyst | readout hysteresis, full width (default 3.6e-3) | V | not used | not used |
+| fine_step | sampling step in the windows (default 0.5e-6) | s | not used | not used |
+
+trst defaults to 20 us, or to tidle + 3 / fclk + 20 us when tidle is given,
+as in mc_cal. Note that slice 2's parameters are gm2 and vos2, so the stage-2
+transconductance and offset are named gm_stage2 and vos_stage2.
+
+Run the model with
+
+    python3 tools/run_model.py --params FILE [--out FOLDER]
+    python3 tools/run_model.py --params FILE --draws N --seed S [--sigma V]
+
+The first prints `ripple_uncal_mv` (with tidle > 0), `ripple_cal_mv`,
+`cmp_cycle_1` to `cmp_cycle_14` and `flip_word`; the second draws every
+slice offset from a normal distribution with $dist_normal from the seed and
+prints `ripple_uncal_mean_mv`, `ripple_cal_mean_mv`, `ripple_ratio` and
+`draws`. `tests/run_model_tests.py` checks the parameter reader and a
+one-slice case against its hand-computed triangle and step.
+
+### What it leaves out
+
+The model has no noise, no charge injection or clock feedthrough other than
+the floor, no non-overlap time at the chopper edges, and no common mode.
+Stage 2 is linear outside calibration, and the pseudoresistors are left out
+(their time constant is about 0.1 s). The array's own offset while chopping
+(4.84 mV of uncalibrated ripple without mismatch) is not in the slice
+offsets that the operating points read, so the model does not see it. The
+comparator has no kickback and no CRST charge injection.
