@@ -3,38 +3,40 @@
 `timescale 1ns / 1ps
 
 module almslice_model #(
-    parameter real fclk      = 10e3,
-    parameter real gm0       = 2.8e-6,
-    parameter real gm1       = 2.8e-6,
-    parameter real gm2       = 2.8e-6,
-    parameter real gm3       = 2.8e-6,
-    parameter real gm4       = 2.8e-6,
-    parameter real gm5       = 2.8e-6,
-    parameter real gm6       = 2.8e-6,
-    parameter real gm7       = 2.8e-6,
-    parameter real cm        = 40e-12,
-    parameter real cin       = 20e-12,
-    parameter real cfb       = 0.2e-12,
-    parameter real cp        = 2.0e-12,
-    parameter real co1       = 0.7e-12,
-    parameter real ro1       = 1e9,
-    parameter real gm_stage2 = 0.84e-6,
-    parameter real i2        = 100e-9,
+    parameter real fclk       = 10e3,
+    parameter real gm0        = 2.8e-6,
+    parameter real gm1        = 2.8e-6,
+    parameter real gm2        = 2.8e-6,
+    parameter real gm3        = 2.8e-6,
+    parameter real gm4        = 2.8e-6,
+    parameter real gm5        = 2.8e-6,
+    parameter real gm6        = 2.8e-6,
+    parameter real gm7        = 2.8e-6,
+    parameter real cm         = 40e-12,
+    parameter real cin        = 20e-12,
+    parameter real cfb        = 0.2e-12,
+    parameter real cp         = 2.0e-12,
+    parameter real co1        = 0.7e-12,
+    parameter real ro1        = 1e9,
+    parameter real gm_stage2  = 0.84e-6,
+    parameter real i2         = 100e-9,
     parameter real vos_stage2 = 0.0,
-    parameter real cl        = 4.5e-12,
-    parameter real floor     = 0.0,
-    parameter real vin       = 0.0,
-    parameter real hyst      = 3.6e-3,
-    parameter real fine_step = 0.5e-6
+    parameter real cl         = 4.5e-12,
+    parameter real floor      = 0.0,
+    parameter real vos_chop   = 0.0,
+    parameter real vin        = 0.0,
+    parameter real hyst       = 3.6e-3,
+    parameter real fine_step  = 1e-6
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       mode,
-    input  logic       restart,  // a rising edge balances every node
-    input  logic       fine,     // sample the half periods from here on for the ripple meter
-    input  realtime    meter_start,
+    input  logic       restart,      // a rising edge balances every node
+    input  logic       fine,         // a rising edge arms the ripple meter
+    input  realtime    meter_start,  // start of the three-period window
     input  real        vos0, vos1, vos2, vos3, vos4, vos5, vos6, vos7,
-    output real        out,      // OUTP - OUTN
+    output real        out,          // OUTP - OUTN
+    output logic       measured,     // the armed window is complete
     output logic [7:0] en,
     output logic [7:0] flp,
     output logic       cal,
@@ -42,29 +44,32 @@ module almslice_model #(
     output logic       cmp
 );
 
-  localparam int N = 5;  // vg, x, vd, offset current, stage-2 offset
   localparam real Half = 0.5 / fclk;
   localparam real Ctot = cin + cp + cfb;
   localparam real Cout = cl + cm + cfb;
+  localparam int  Steps = $rtoi(Half / fine_step + 0.5);
+  localparam int  PerPeriod = 2 * Steps;
 
   real gm [8];
   real vos [8];
 
-  // state: vg = vgp - vgn, x = stage-2 input difference, vd = OUTP - OUTN
-  real vg, x, vd;
-  int  phase;           // chopper sign, +1 while CLK is high
+  // state: u = s (vgp - vgn), x = stage-2 input difference, vd = OUTP - OUTN
+  real u, x, vd;
+  int  phase;           // chopper sign s, +1 while CLK is high
   realtime last;        // time the state refers to
-  real group_current;
+  real group_current;   // calibration, slices alone
+  real loop_current;    // chopping, with the array's own offset
   real gm_total;
   real gm_cached;
-  real offset_current;
 
-  // propagators: index 0/1 for phase +1/-1, 2/3 the same over one fine step
-  real phi [4][N][N];
-  real jump [2][3][3];
-  real jump_in [2][3];
+  // Propagators of phase +1, columns u, x, vd, s times the offset current,
+  // vos_stage2. Phase -1 is the same system in u, so one set serves both.
+  real half [3][5];
+  real step [3][5];
+  real swap [3][4];     // chopper edge, columns u, x, vd, vin
 
   // scratch for the matrix exponential
+  localparam int N = 5;
   real generator [N][N];
   real power [N][N];
   real sum [N][N];
@@ -95,24 +100,31 @@ module almslice_model #(
     gm[0] = gm0; gm[1] = gm1; gm[2] = gm2; gm[3] = gm3;
     gm[4] = gm4; gm[5] = gm5; gm[6] = gm6; gm[7] = gm7;
     gm_cached = -1.0;
+    measured = 1'b0;
+    if (Steps < 1 || Steps * fine_step > Half * 1.000001 || Steps * fine_step < Half * 0.999999)
+      $fatal(1, "fine_step %0g s does not divide the half period %0g s", fine_step, Half);
     balance();
-    build_jumps();
+    build_swap();
   end
 
-  // group current: slices as gm_k (vg + vos_k), FLP inverting the offset
+  // Slice currents: gm_k (vg + vos_k) with FLP inverting the offset. The
+  // array adds vos_chop to every slice while the choppers run, and FLP
+  // inverts it as well. The comparator sees the slice offsets alone.
   always @* begin
     group_current = 0.0;
+    loop_current = 0.0;
     gm_total = 0.0;
     for (int k = 0; k < 8; k++) begin
       if (en[k]) begin
         group_current += gm[k] * (flp[k] ? -vos[k] : vos[k]);
+        loop_current += gm[k] * (flp[k] ? -(vos[k] + vos_chop) : vos[k] + vos_chop);
         gm_total += gm[k];
       end
     end
   end
 
   task balance();
-    vg = 0.0;
+    u = 0.0;
     x = 0.0;
     vd = 0.0;
     phase = clk ? 1 : -1;
@@ -121,65 +133,62 @@ module almslice_model #(
   endtask
 
   // Matrices of one half period. Between chopper edges the circuit is
-  // linear with constant inputs, so M dz/dt = A z + B u, with
+  // linear with constant inputs, so M dz/dt = A z + B w, with
   //   vg:  Ctot dvg + s cfb dvd                         = 0
   //   x:   (co1 + cm) dx + cm dvd                       = s (Gm vg + Ios) - 2 x / ro1
   //   vd:  s cfb dvg + cm dx + (cl + cm + cfb) dvd      = gm_stage2 (x - vos_stage2)
-  // where s is the chopper sign. The offset current and vos_stage2 ride along as
-  // constant states, so one exponential serves every draw.
+  // where s is the chopper sign. With u = s vg these are the equations of
+  // phase +1 driven by s Ios. The inputs ride along as constant states, so
+  // one exponential serves every draw.
   task build_propagators(input real gm_sum);
     real a [3][5];
-    int sign;
-    for (int index = 0; index < 4; index++) begin
-      sign = (index % 2 == 0) ? 1 : -1;
+    matrix3[0][0] = Ctot;  matrix3[0][1] = 0.0;       matrix3[0][2] = cfb;
+    matrix3[1][0] = 0.0;   matrix3[1][1] = co1 + cm;  matrix3[1][2] = cm;
+    matrix3[2][0] = cfb;   matrix3[2][1] = cm;        matrix3[2][2] = Cout;
+    for (int r = 0; r < 3; r++) for (int c = 0; c < 5; c++) a[r][c] = 0.0;
+    a[1][0] = gm_sum;
+    a[1][1] = -2.0 / ro1;
+    a[1][3] = 1.0;
+    a[2][1] = gm_stage2;
+    a[2][4] = -gm_stage2;
+    invert3();
 
-      // mass and stiffness
-      matrix3[0][0] = Ctot;        matrix3[0][1] = 0.0;       matrix3[0][2] = sign * cfb;
-      matrix3[1][0] = 0.0;         matrix3[1][1] = co1 + cm;  matrix3[1][2] = cm;
-      matrix3[2][0] = sign * cfb;  matrix3[2][1] = cm;        matrix3[2][2] = Cout;
-      for (int r = 0; r < 3; r++) for (int c = 0; c < 5; c++) a[r][c] = 0.0;
-      a[1][0] = sign * gm_sum;
-      a[1][1] = -2.0 / ro1;
-      a[1][3] = sign;
-      a[2][1] = gm_stage2;
-      a[2][4] = -gm_stage2;
-
-      // generator of the step
-      invert3();
+    // exponentials over a half period and over a sampling step
+    for (int pass = 0; pass < 2; pass++) begin
       for (int r = 0; r < N; r++) for (int c = 0; c < N; c++) generator[r][c] = 0.0;
       for (int r = 0; r < 3; r++)
         for (int c = 0; c < N; c++) begin
-          generator[r][c] = 0.0;
           for (int k = 0; k < 3; k++) generator[r][c] += inverse3[r][k] * a[k][c];
-          generator[r][c] *= (index < 2) ? Half : fine_step;
+          generator[r][c] *= (pass == 0) ? Half : fine_step;
         end
       exponential();
-      for (int r = 0; r < N; r++) for (int c = 0; c < N; c++) phi[index][r][c] = sum[r][c];
+      for (int r = 0; r < 3; r++)
+        for (int c = 0; c < N; c++) begin
+          if (pass == 0) half[r][c] = sum[r][c];
+          else           step[r][c] = sum[r][c];
+        end
     end
     gm_cached = gm_sum;
   endtask
 
   // Chopper edge: charge is kept on vg, on the stage-2 input and on the
   // outputs while every chopper swaps its pair. co1 sits on the slice side
-  // of the output chopper, so its charge changes sign.
-  task build_jumps();
+  // of the output chopper, so its charge changes sign. In u the edge is the
+  // same from either phase.
+  task build_swap();
     real earlier [3][3];
-    int sign;
-    for (int index = 0; index < 2; index++) begin
-      sign = (index == 0) ? 1 : -1;
-      matrix3[0][0] = Ctot;         matrix3[0][1] = 0.0;       matrix3[0][2] = -sign * cfb;
-      matrix3[1][0] = 0.0;          matrix3[1][1] = co1 + cm;  matrix3[1][2] = cm;
-      matrix3[2][0] = -sign * cfb;  matrix3[2][1] = cm;        matrix3[2][2] = Cout;
-      earlier[0][0] = Ctot;        earlier[0][1] = 0.0;      earlier[0][2] = sign * cfb;
-      earlier[1][0] = 0.0;         earlier[1][1] = cm - co1; earlier[1][2] = cm;
-      earlier[2][0] = sign * cfb;  earlier[2][1] = cm;       earlier[2][2] = Cout;
-      invert3();
-      for (int r = 0; r < 3; r++) begin
-        jump_in[index][r] = inverse3[r][0] * (-2.0 * sign * cin);
-        for (int c = 0; c < 3; c++) begin
-          jump[index][r][c] = 0.0;
-          for (int k = 0; k < 3; k++) jump[index][r][c] += inverse3[r][k] * earlier[k][c];
-        end
+    matrix3[0][0] = Ctot;  matrix3[0][1] = 0.0;       matrix3[0][2] = cfb;
+    matrix3[1][0] = 0.0;   matrix3[1][1] = co1 + cm;  matrix3[1][2] = cm;
+    matrix3[2][0] = cfb;   matrix3[2][1] = cm;        matrix3[2][2] = Cout;
+    earlier[0][0] = -Ctot; earlier[0][1] = 0.0;       earlier[0][2] = -cfb;
+    earlier[1][0] = 0.0;   earlier[1][1] = cm - co1;  earlier[1][2] = cm;
+    earlier[2][0] = cfb;   earlier[2][1] = cm;        earlier[2][2] = Cout;
+    invert3();
+    for (int r = 0; r < 3; r++) begin
+      swap[r][3] = inverse3[r][0] * 2.0 * cin;
+      for (int c = 0; c < 3; c++) begin
+        swap[r][c] = 0.0;
+        for (int k = 0; k < 3; k++) swap[r][c] += inverse3[r][k] * earlier[k][c];
       end
     end
   endtask
@@ -250,27 +259,24 @@ module almslice_model #(
       end
   endtask
 
-  // advance the state by one half period or one fine step
-  task advance(input int index);
-    real state [N];
-    real next [3];
-    if (gm_total != gm_cached) build_propagators(gm_total);
-    state[0] = vg; state[1] = x; state[2] = vd;
-    state[3] = group_current;
-    state[4] = vos_stage2;
-    for (int r = 0; r < 3; r++) begin
-      next[r] = 0.0;
-      for (int c = 0; c < N; c++) next[r] += phi[index][r][c] * state[c];
-    end
-    vg = next[0]; x = next[1]; vd = next[2];
+  // one half period in closed form
+  task advance_half();
+    real drive, next_u, next_x;
+    drive = phase * loop_current;
+    next_u = half[0][0] * u + half[0][1] * x + half[0][2] * vd + half[0][3] * drive + half[0][4] * vos_stage2;
+    next_x = half[1][0] * u + half[1][1] * x + half[1][2] * vd + half[1][3] * drive + half[1][4] * vos_stage2;
+    vd     = half[2][0] * u + half[2][1] * x + half[2][2] * vd + half[2][3] * drive + half[2][4] * vos_stage2;
+    u = next_u;
+    x = next_x;
   endtask
 
-  // ripple meter: extremes of each of three whole periods from meter_start
+  // ripple meter: extremes of each of the three periods of the window
   real span_low [3];
   real span_high [3];
   int  span_count [3];
 
   always @(posedge fine) begin
+    measured = 1'b0;
     for (int p = 0; p < 3; p++) begin
       span_low[p] = 1e9;
       span_high[p] = -1e9;
@@ -278,20 +284,54 @@ module almslice_model #(
     end
   end
 
-  task record(input realtime moment, input real value);
-    real position;
-    position = (moment - meter_start) * 1e-9 / (2.0 * Half);
-    for (int p = 0; p < 3; p++) begin
-      if (position > p - 1e-6 && position < p + 1.0 + 1e-6) begin
-        if (value < span_low[p]) span_low[p] = value;
-        if (value > span_high[p]) span_high[p] = value;
-        span_count[p]++;
-      end
+  // merge the extremes of one period's samples into the meter
+  task record(input int period, input real low, input real high, input int count);
+    if (period < 3 && count > 0) begin
+      if (low < span_low[period]) span_low[period] = low;
+      if (high > span_high[period]) span_high[period] = high;
+      span_count[period] += count;
     end
   endtask
 
-  task publish();
-    out = vd + phase * 0.5 * floor;
+  // The half period just ended in sampling steps. Sample n of the window
+  // falls in period n / PerPeriod, and a sample on a period boundary counts
+  // in both periods, as in the transistor benches. A half period holds at
+  // most one boundary, so the extremes are kept for the period before it
+  // and the one after it.
+  task sample_half(input int first);
+    real drive, floor_term, next_u, next_x, value;
+    real low_first, high_first, low_second, high_second;
+    int count_first, count_second, period, boundary, n;
+    drive = phase * loop_current;
+    floor_term = phase * 0.5 * floor;
+    period = (first + 1 < 0) ? 0 : (first + 1) / PerPeriod;
+    boundary = (period + 1) * PerPeriod;
+    low_first = 1e9; high_first = -1e9; count_first = 0;
+    low_second = 1e9; high_second = -1e9; count_second = 0;
+    for (int k = 1; k <= Steps; k++) begin
+      next_u = step[0][0] * u + step[0][1] * x + step[0][2] * vd + step[0][3] * drive + step[0][4] * vos_stage2;
+      next_x = step[1][0] * u + step[1][1] * x + step[1][2] * vd + step[1][3] * drive + step[1][4] * vos_stage2;
+      vd     = step[2][0] * u + step[2][1] * x + step[2][2] * vd + step[2][3] * drive + step[2][4] * vos_stage2;
+      u = next_u;
+      x = next_x;
+      n = first + k;
+      if (n >= 0 && n <= 3 * PerPeriod) begin
+        value = vd + floor_term;
+        if (n <= boundary) begin
+          if (value < low_first) low_first = value;
+          if (value > high_first) high_first = value;
+          count_first++;
+        end
+        if (n >= boundary) begin
+          if (value < low_second) low_second = value;
+          if (value > high_second) high_second = value;
+          count_second++;
+        end
+      end
+    end
+    record(period, low_first, high_first, count_first);
+    record(period + 1, low_second, high_second, count_second);
+    if (first + Steps >= 3 * PerPeriod) measured = 1'b1;
   endtask
 
   // restart from a balanced state
@@ -304,42 +344,39 @@ module almslice_model #(
   // are parked and the comparator decides; the loop state is not used.
   always @(clk) begin
     if (!cal) begin
-      realtime elapsed;
-      int index;
+      real elapsed, position, next_u, next_x;
+      int first;
+      logic sampled;
       elapsed = ($realtime - last) * 1e-9;
-      index = (phase > 0) ? 0 : 1;
       if (elapsed > 0.5 * fine_step) begin
-        if (elapsed > Half * 0.999 && elapsed < Half * 1.001) advance(index);
-        else if (elapsed > fine_step * 0.999 && elapsed < fine_step * 1.001) advance(index + 2);
-        else $fatal(1, "chopper edge %0.3f us later the last step, not a half period", elapsed * 1e6);
+        if (elapsed < Half * 0.999 || elapsed > Half * 1.001)
+          $fatal(1, "chopper edge %0.3f us after the last one, not a half period", elapsed * 1e6);
+        if (gm_total != gm_cached) build_propagators(gm_total);
+
+        // sample the half period if it overlaps an armed window
+        sampled = 1'b0;
+        if (fine && !measured) begin
+          position = (last - meter_start) * 1e-9 / fine_step;
+          first = $rtoi(position + ((position < 0.0) ? -0.5 : 0.5));
+          if (position - first > 1e-3 || first - position > 1e-3)
+            $fatal(1, "window start %0.4f us off the sampling grid of the chopper edges", (position - first) * fine_step * 1e6);
+          if (first + Steps >= 0 && first < 3 * PerPeriod) begin
+            sample_half(first);
+            sampled = 1'b1;
+          end
+        end
+        if (!sampled) advance_half();
       end
-      publish();
-      if (fine) record($realtime, out);
 
       // swap the choppers
-      begin
-        real next [3];
-        int j;
-        j = (phase > 0) ? 0 : 1;
-        for (int r = 0; r < 3; r++)
-          next[r] = jump[j][r][0] * vg + jump[j][r][1] * x + jump[j][r][2] * vd + jump_in[j][r] * vin;
-        vg = next[0]; x = next[1]; vd = next[2];
-      end
-      phase = -phase;
+      next_u = swap[0][0] * u + swap[0][1] * x + swap[0][2] * vd + swap[0][3] * vin;
+      next_x = swap[1][0] * u + swap[1][1] * x + swap[1][2] * vd + swap[1][3] * vin;
+      vd     = swap[2][0] * u + swap[2][1] * x + swap[2][2] * vd + swap[2][3] * vin;
+      u = next_u;
+      x = next_x;
+      phase = clk ? 1 : -1;
       last = $realtime;
-
-      // samples through this half period for the ripple meter
-      if (fine) begin
-        real keep [3];
-        int steps;
-        keep[0] = vg; keep[1] = x; keep[2] = vd;
-        steps = $rtoi(Half / fine_step + 0.5);
-        for (int k = 1; k < steps; k++) begin
-          advance(((phase > 0) ? 0 : 1) + 2);
-          record(last + k * fine_step * 1e9, vd + phase * 0.5 * floor);
-        end
-        vg = keep[0]; x = keep[1]; vd = keep[2];
-      end
+      out = vd + phase * 0.5 * floor;
     end else begin
       phase = clk ? 1 : -1;
       last = $realtime;

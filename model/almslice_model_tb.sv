@@ -33,7 +33,8 @@ module almslice_model_tb #(
     parameter real floor      = 0.0,
     parameter real vin        = 0.0,
     parameter real hyst       = 3.6e-3,
-    parameter real fine_step  = 0.5e-6,
+    parameter real vos_chop   = 0.0,
+    parameter real fine_step  = 1e-6,
     parameter real sigma      = 0.0,
     parameter real tidle      = 0.0,
     parameter real trst       = 20e-6,
@@ -54,15 +55,16 @@ module almslice_model_tb #(
   real  vos [8];
   real  out;
   logic [7:0] en, flp;
-  logic cal, done, cmp;
+  logic cal, done, cmp, measured;
 
   almslice_model #(
       .fclk(fclk), .gm0(gm0), .gm1(gm1), .gm2(gm2), .gm3(gm3), .gm4(gm4), .gm5(gm5), .gm6(gm6),
       .gm7(gm7), .cm(cm), .cin(cin), .cfb(cfb), .cp(cp), .co1(co1), .ro1(ro1),
-      .gm_stage2(gm_stage2), .i2(i2), .vos_stage2(vos_stage2), .cl(cl), .floor(floor), .vin(vin),
+      .gm_stage2(gm_stage2), .i2(i2), .vos_stage2(vos_stage2), .cl(cl), .floor(floor), .vos_chop(vos_chop), .vin(vin),
       .hyst(hyst), .fine_step(fine_step)
   ) dut (
       .clk(clk), .rst_n(rst_n), .mode(mode), .restart(restart), .fine(fine), .meter_start(meter_start),
+      .measured(measured),
       .vos0(vos[0]), .vos1(vos[1]), .vos2(vos[2]), .vos3(vos[3]),
       .vos4(vos[4]), .vos5(vos[5]), .vos6(vos[6]), .vos7(vos[7]),
       .out(out), .en(en), .flp(flp), .cal(cal), .done(done), .cmp(cmp)
@@ -89,7 +91,11 @@ module almslice_model_tb #(
     #(start - 1e9 * Period - $realtime);
     meter_start = start;
     fine = 1'b1;
-    #(1e9 * 4.1 * Period);
+    fork
+      @(posedge measured);
+      #(1e9 * 5 * Period) $fatal(1, "the ripple window at %0.4f ms was not completed", start * 1e-6);
+    join_any
+    disable fork;
     fine = 1'b0;
     ripple = 0.0;
     for (int p = 0; p < 3; p++) begin

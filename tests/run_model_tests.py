@@ -9,9 +9,10 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES_DIR = ROOT / "tests" / "cases"
 RUN_DIR = ROOT / "build" / "tests" / "model"
 
-# triangle and step of the one-slice case, sampled 0.5 us after each edge
+# triangle and step of the one-slice case, sampled 1 us after each edge
 CURRENT = 3e-6 * 1e-3
-HAND_PP = (CURRENT / 40e-12 * (0.5e-4 - 2 * 0.5e-6) + 2 * CURRENT * (0.1e-12 + 40e-12) / (40e-12 * 2e-6))
+SAMPLE = 1e-6
+HAND_PP = (CURRENT / 40e-12 * (0.5e-4 - 2 * SAMPLE) + 2 * CURRENT * (0.1e-12 + 40e-12) / (40e-12 * 2e-6))
 
 
 def run(case, extra=()):
@@ -57,6 +58,28 @@ def main():
         check("the swapped sign flips FLP[0]",
               int(positive.get("flip_word", 0)) & 1 == 0 and int(negative.get("flip_word", 0)) & 1 == 1,
               f"{positive.get('flip_word')} and {negative.get('flip_word')}")
+
+    # chopping offset of the array
+    print("model_chop", flush=True)
+    code, chop, errors = run("model_chop")
+    check("model_chop runs", code == 0, errors.strip()[-300:] if code else "")
+    if chop:
+        value = chop.get("ripple_uncal_mv", float("nan"))
+        check("vos_chop with FLP low gives the hand value", abs(value / (1e3 * HAND_PP) - 1) < 0.02,
+              f"{value:.4g} mV against {1e3 * HAND_PP:.4g} mV")
+        check("calibration does not see vos_chop",
+              all(chop.get(f"cmp_cycle_{k}") == 0 for k in range(1, 15)))
+        flips = int(chop.get("flip_word", 0))
+        check("the flip word is balanced", bin(flips).count("1") == 4, f"{flips}")
+        value = chop.get("ripple_cal_mv", float("nan"))
+        check("a balanced flip word cancels vos_chop", abs(value) < 1e-3 * 1e3 * HAND_PP, f"{value:.3g} mV")
+    print("model_chop_cancel", flush=True)
+    code, cancel, errors = run("model_chop_cancel")
+    check("model_chop_cancel runs", code == 0, errors.strip()[-300:] if code else "")
+    if cancel:
+        value = cancel.get("ripple_uncal_mv", float("nan"))
+        check("vos_chop has the sign of a slice offset", abs(value) < 1e-3 * 1e3 * HAND_PP,
+              f"{value:.3g} mV against {1e3 * HAND_PP:.4g} mV without cancellation")
 
     # draws
     print("model_one_slice with draws", flush=True)

@@ -16,7 +16,7 @@ SLICES = [f"gm{k}" for k in range(8)]
 OFFSETS = [f"vos{k}" for k in range(8)]
 REQUIRED = ["fclk"] + SLICES + ["cm", "cin", "cfb", "cp", "co1", "ro1",
                                 "gm_stage2", "i2", "vos_stage2", "cl", "floor"]
-OPTIONAL = OFFSETS + ["sigma", "tidle", "trst", "tsettle", "vin", "hyst", "fine_step"]
+OPTIONAL = OFFSETS + ["sigma", "tidle", "trst", "tsettle", "vos_chop", "vin", "hyst", "fine_step"]
 SINGLE_FIGURES = ["ripple_cal_mv"] + [f"cmp_cycle_{k}" for k in range(1, 15)] + ["flip_word"]
 DRAW_FIGURES = ["draws", "ripple_uncal_mean_mv", "ripple_cal_mean_mv", "ripple_ratio"]
 

@@ -5,7 +5,17 @@ differential voltages: vg at the virtual grounds, x at the stage-2 inputs
 and vd = OUTP - OUTN. Slice k is a transconductance gm_k with an input offset
 vos_k, so the enabled slices give a current into o1 of
 
-    I1 = sum over enabled k of gm_k (vg + f_k vos_k),   f_k = -1 where FLP[k] is set
+    I1 = sum over enabled k of gm_k (vg + f_k (vos_k + vos_chop)),   f_k = -1 where FLP[k] is set
+
+vos_chop is an offset that the drawn array adds to every slice while the
+choppers run. The operating point cannot see it and calibration cannot
+measure it, because the choppers stop in calibration, but FLP inverts it
+with the slice. With FLP low it adds to the uncalibrated ripple, and a
+balanced flip word cancels it. The comparator sees the slice offsets vos_k
+alone. The uncalibrated ripple of a run without mismatch gives the size of
+vos_chop, and the phase of its output waveform against CLK gives the sign:
+vos_chop is positive when that waveform follows the one of a positive slice
+offset.
 
 The input, feedback and output choppers share the sign s = +1 while CLK is
 high. Between two edges the circuit is linear with constant inputs:
@@ -14,15 +24,21 @@ high. Between two edges the circuit is linear with constant inputs:
     (co1 + cm) dx/dt + cm dvd/dt                              = s I1 - 2 x / ro1
     s cfb dvg/dt + cm dx/dt + (cl + cm + cfb) dvd/dt          = gm_stage2 (x - vos_stage2)
 
-The model solves these in closed form over each half period with a matrix
-exponential, so a run of several milliseconds costs a few hundred edges. At
-each edge every chopper swaps its pair while the charge on vg, on the
-stage-2 inputs and on the outputs is kept. Because co1 sits on the slice side
-of the output chopper, its charge changes sign at the edge. The ripple is
-sampled every `fine_step` (0.5 us) only within the measurement windows, and
-measured as the transistor testbenches measure it: the mean over three whole
-clock periods of the peak-to-peak value of OUTP - OUTN. The floor enters as
-a square wave of its peak-to-peak value in phase with the choppers.
+With u = s vg in place of vg, the equations of phase -1 are those of
+phase +1 driven by s I, so one set of propagators serves both phases. The
+model computes them once per parameter set and set of enabled slices, with
+a matrix exponential over a half period and over one sampling step, and
+then advances the state by one half period at every chopper edge. A run of
+several milliseconds costs a few hundred edges. At each edge every chopper
+swaps its pair while the charge on vg, on the stage-2 inputs and on the
+outputs is kept. Because co1 sits on the slice side of the output chopper,
+its charge changes sign at the edge. Only the half periods that overlap a
+measurement window are taken in sampling steps of `fine_step` (1 us), and
+the ripple is measured as the transistor testbenches measure it: the mean
+over three whole clock periods of the peak-to-peak value of OUTP - OUTN. A
+window must start on the sampling grid of the chopper edges. The floor
+enters as a square wave of its peak-to-peak value in phase with the
+choppers.
 
 In calibration the loop is parked and the controller's own RTL
 (`rtl/almslice_cal.sv`, unchanged) drives the comparator model
@@ -30,8 +46,13 @@ In calibration the loop is parked and the controller's own RTL
 equalized. In the low half the group current charges o1 (co1 each side, ro1
 across), stage 2 drives the outputs with gm_stage2 (x - vos_stage2),
 limited to i2 a side, into cl, and the readout follows the sign of
-OUTP - OUTN with 3.6 mV of hysteresis (`hyst`). The controller samples CMP
-at the rising edge. The release leaves every node balanced.
+OUTP - OUTN with 3.6 mV of hysteresis (`hyst`). The comparator integrates
+the whole low half at the falling edge in zero time, in steps of 0.5 us,
+and schedules CMP for the moment that the readout changes, 1 ns before the
+rising edge at the latest. The controller samples CMP at the rising edge.
+Because the low half is taken equal to the high half that precedes it, the
+comparator stops with an error on a clock whose halves differ by more than
+1 %. The release leaves every node balanced.
 
 ### The output waveform
 
@@ -64,11 +85,12 @@ ripple is about 2.6 to 2.9 times the bare triangle Gm1 Vos / (2 fclk cm).
 | vos_stage2 | stage-2 offset referred to o1 | V | transistors | file |
 | cl | load of one output with the readout | F | design | file |
 | floor | calibrated ripple of a run without mismatch, peak to peak | V | transistors | file |
+| vos_chop | offset of every slice while the choppers run, inverted by FLP (default 0) | V | uncalibrated ripple of the run without mismatch | file |
 | sigma | offset sigma of one slice | V | not used | file or `--sigma` |
 | tidle, trst, tsettle | idle time, RST_N rise, settling after DONE | s | deck | file |
 | vin | DC input difference (default 0) | V | not used | not used |
 | hyst | readout hysteresis, full width (default 3.6e-3) | V | not used | not used |
-| fine_step | sampling step in the windows (default 0.5e-6) | s | not used | not used |
+| fine_step | sampling step in the windows, a divisor of the half period (default 1e-6) | s | not used | not used |
 
 trst defaults to 20 us, or to tidle + 3 / fclk + 20 us when tidle is given,
 as in mc_cal. Note that slice 2's parameters are gm2 and vos2, so the stage-2
@@ -83,15 +105,17 @@ The first prints `ripple_uncal_mv` (with tidle > 0), `ripple_cal_mv`,
 `cmp_cycle_1` to `cmp_cycle_14` and `flip_word`; the second draws every
 slice offset from a normal distribution with $dist_normal from the seed and
 prints `ripple_uncal_mean_mv`, `ripple_cal_mean_mv`, `ripple_ratio` and
-`draws`. `tests/run_model_tests.py` checks the parameter reader and a
-one-slice case against its hand-computed triangle and step.
+`draws`. `tests/run_model_tests.py` checks the parameter reader, a
+one-slice case against its hand-computed triangle and step, and vos_chop
+alone, which gives the same ripple with FLP low and none with the balanced
+flip word that calibration then leaves. The draws run at about 140 a second
+on one core.
 
 ### What it leaves out
 
 The model has no noise, no charge injection or clock feedthrough other than
 the floor, no non-overlap time at the chopper edges, and no common mode.
 Stage 2 is linear outside calibration, and the pseudoresistors are left out
-(their time constant is about 0.1 s). The array's own offset while chopping
-(4.84 mV of uncalibrated ripple without mismatch) is not in the slice
-offsets that the operating points read, so the model does not see it. The
-comparator has no kickback and no CRST charge injection.
+(their time constant is about 0.1 s). vos_chop is one value for every
+slice, while the drawn array's chopping offset may differ from slice to
+slice. The comparator has no kickback and no CRST charge injection.
