@@ -49,7 +49,7 @@ $(error SEED must be a positive integer, not '$(SEED)')
 endif
 endif
 
-.PHONY: tran func startup mc-cal psrr layout pex model-check cal-stats test clean
+.PHONY: tran func startup mc-cal psrr layout pex model-check cal-stats logic test clean
 
 # Run one bench through signoff sim, then plot every run folder that it
 # left, and only then give signoff's status, so that a failed row is plotted too.
@@ -110,6 +110,10 @@ pex: layout
 layout-plot: layout
 	$${PYTHON_EXE:-$(PYTHON)} tools/plot_layout.py build/gds/slice_array.gds doc/slice_array_layout.png
 
+# controller testbench and reset test
+logic: bench/logic/almslice_cal_tb.sv bench/logic/almslice_cal_reset_tb.sv
+	$(SIGNOFF) sim $(CONFIG) logic --corner tt --out $(RUN_DIR)/logic
+
 # targets to come
 model-check cal-stats:
 	@echo "$@: not built yet"; exit 1
@@ -125,6 +129,8 @@ measure-tests:
 	$(PYTHON) tests/run_measure_tests.py
 	$(PYTHON) tests/run_waveform_tests.py
 	$(PYTHON) tests/run_pex_tests.py
+	$(PYTHON) tests/run_model_tests.py
+	$(PYTHON) tests/run_logic_bench_tests.py
 	@mkdir -p build
 	$(PYTHON) tools/clock_pwl.py --out build/clock_pwl.inc
 	cmp build/clock_pwl.inc bench/lib/clock_pwl.inc
