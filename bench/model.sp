@@ -1,0 +1,263 @@
+almslice model: slice parameters in place and the calibrated ripple of one sample
+* The command of the model bench puts the kit's header and the netlist of the
+* listed cells, the slice array among them, ahead of this deck, so that the
+* netlist's definitions win. It also replaces the root variable and may set
+* blocks=0.
+.include $ROOT/spice/almslice_amp.spice
+.include $ROOT/spice/almslice_core.spice
+.include $ROOT/spice/almslice.spice
+.model almslice_cal_cosim d_cosim(simulation="$ROOT/build/cosim/almslice_cal_cosim.so" delay=300p)
+* Integrate as mc_cal does, gear under a 1 us step bound (see the tran line).
+.option method=gear reltol=1e-4
+
+* With blocks=0 the deck runs the calibration transient alone.
+.param blocks=1
+.param wide=1 alone=-1 vdc=0
+* Calibration starts 20 us after the start instead of after mc_cal's idle
+* millisecond and uncalibrated window, because only the calibrated ripple
+* is compared. The 1 ms of settling after DONE and the three-period
+* window are those of mc_cal.
+.param fclk=10k tsettle=1m
+.param trst=20u
+.param tdone={ceil(trst * fclk) / fclk + 16 / fclk}
+.param tc0={tdone + tsettle + 2u} tstop={tc0 + 3 / fclk}
+.csparam tstop={tstop}
+.csparam trst={trst}
+.csparam tsettle={tsettle}
+.csparam fclk={fclk}
+.csparam blocks={blocks}
+
+* supply and bias
+VSUP vsup 0 {vdd}
+RSUP vsup vdd 1m
+IBIAS ibias 0 100n
+
+.include $ROOT/bench/lib/logic_inputs.inc
+
+* inputs at rest at half the supply, or vdc apart
+VINP sinp 0 {(vdd + vdc) / 2}
+VINN sinn 0 {(vdd - vdc) / 2}
+RINP sinp inp 1k
+RINN sinn inn 1k
+
+* amplifier, controller and loads
+xcore vdd 0 inp inn outp outn ibias clk en0 en1 en2 en3 en4 en5 en6 en7
++ flp0 flp1 flp2 flp3 flp4 flp5 flp6 flp7 cal cmp almslice_core
+xlogic cmp mode rst_n clk done_raw cal flp7 flp6 flp5 flp4 flp3 flp2 flp1 flp0
++ enl7 enl6 enl5 enl4 enl3 enl2 enl1 enl0 almslice_logic
+xdone done_raw done done_b vdd 0 ctl_buffer
+CLP outp 0 4.5p
+CLN outn 0 4.5p
+
+* slices enabled alone, or all of them with alone=8
+* As in mc_cal, a servo from the outputs across the virtual grounds holds
+* the outputs balanced, so vgp - vgn reads the offset of what is enabled.
+* The servo senses the outputs through 1 GOhm and 1 F, so that it acts at
+* DC only and opens every loop in the small-signal runs.
+.param ron={(alone < 0) ? 1 : 1e12} roff={(alone < 0) ? 1e12 : 1}
+.param gservo={(alone < 0) ? 0 : 5n} rservo={(alone < 0) ? 1e15 : 2meg}
+.param rsense={(alone < 0) ? 1e15 : 1g}
+REN0 enl0 en0 {ron}
+REN1 enl1 en1 {ron}
+REN2 enl2 en2 {ron}
+REN3 enl3 en3 {ron}
+REN4 enl4 en4 {ron}
+REN5 enl5 en5 {ron}
+REN6 enl6 en6 {ron}
+REN7 enl7 en7 {ron}
+VAL0 al0 0 {((alone == 0) || (alone == 8)) * vdd}
+VAL1 al1 0 {((alone == 1) || (alone == 8)) * vdd}
+VAL2 al2 0 {((alone == 2) || (alone == 8)) * vdd}
+VAL3 al3 0 {((alone == 3) || (alone == 8)) * vdd}
+VAL4 al4 0 {((alone == 4) || (alone == 8)) * vdd}
+VAL5 al5 0 {((alone == 5) || (alone == 8)) * vdd}
+VAL6 al6 0 {((alone == 6) || (alone == 8)) * vdd}
+VAL7 al7 0 {((alone == 7) || (alone == 8)) * vdd}
+RAL0 al0 en0 {roff}
+RAL1 al1 en1 {roff}
+RAL2 al2 en2 {roff}
+RAL3 al3 en3 {roff}
+RAL4 al4 en4 {roff}
+RAL5 al5 en5 {roff}
+RAL6 al6 en6 {roff}
+RAL7 al7 en7 {roff}
+RSEP outp senp {rsense}
+RSEN outn senn {rsense}
+CSEP senp 0 1
+CSEN senn 0 1
+GSV xcore.xamp.vgp xcore.xamp.vgn senn senp {gservo}
+RSV xcore.xamp.vgp xcore.xamp.vgn {rservo}
+
+* small-signal probes, all off until the control section alters them
+* CSH and VSH short o1 differentially, COP and CON ground the outputs.
+IVG xcore.xamp.vgn xcore.xamp.vgp dc 0 ac 0
+IO1 xcore.xamp.o1n xcore.xamp.o1p dc 0 ac 0
+CSH xcore.xamp.o1p o1short 1e-21
+VSH o1short xcore.xamp.o1n 0
+COP outp 0 1e-21
+CON outn 0 1e-21
+
+* stand-alone devices at the in-place levels of the all-slice operating point
+* Their sources take those levels through alterparam, because an E source
+* copying a node of the amplifier into a device stopped every operating point
+* of a mismatch sample from converging by gmin stepping.
+.param level_s2p=0.3 level_outp=0.6 level_outn=0.6 level_vgp=0.17 level_vbn=0.4
+
+* stage-2 input device, gate at s2p and drain at outn, so its current is
+* that of one stage-2 side. The size is XN1's in the stage-2 netlist.
+VG2 g2 0 dc {level_s2p} ac 0
+VD2 d2 0 {level_outn}
+XN2R d2 g2 0 0 sg13_lv_nmos w=0.15u l=10u
+
+* slice NMOS input, gate at vgp, drain at the 0.14 V that the slice's
+* cascode holds. Its Gm against a slice's gives the share of the NMOS inputs
+* in the slice offset. The size is XMN1's in the slice netlist.
+VGN gnr 0 dc {level_vgp} ac 0
+VDN dnr 0 0.14
+XMNR dnr gnr 0 0 sg13_lv_nmos w=2u l=1u
+
+* comparator readout, inputs at the output levels
+* It is read disabled, because enabled with equal inputs its latch left
+* the operating point without a solution. Its input gates add femtofarads
+* against the 4.5 pF load either way.
+VRP rinp 0 dc {level_outp} ac 0
+VRN rinn 0 {level_outn}
+VRB rvbn 0 {level_vbn}
+VRCAL rcal 0 0
+VRCALB rcalb 0 {vdd}
+xreadout rinp rinn rcal rcalb rcmp rvbn vdd 0 cmp_readout
+
+* gain and Miller capacitors, stand-alone, of the sizes in the amplifier
+* and stage-2 netlists
+VCI cinr 0 dc 0 ac 0
+XCI1 cinr 0 cap_cmim w=66.6u l=66.6u
+XCI2 cinr 0 cap_cmim w=66.6u l=66.6u
+XCI3 cinr 0 cap_cmim w=66.6u l=66.6u
+VCF cfbr 0 dc 0 ac 0
+XCF1 cfbr 0 cap_cmim w=11.41u l=11.41u
+VCM cmr 0 dc 0 ac 0
+XCM1 cmr 0 cap_cmim w=73u l=73u
+XCM2 cmr 0 cap_cmim w=73u l=73u
+XCM3 cmr 0 cap_cmim w=73u l=73u
+XCM4 cmr 0 cap_cmim w=73u l=73u
+XCM5 cmr 0 cap_cmim w=73u l=73u
+
+* charge-balanced start, at the idle levels of tt
+.ic v(xcore.xamp.vgp)=0.1684 v(xcore.xamp.vgn)=0.1684 v(xcore.xamp.o1p)=0.392 v(xcore.xamp.o1n)=0.392
+.ic v(outp)={vdd / 2} v(outn)={vdd / 2}
+
+.control
+set num_threads=1
+if blocks > 0.5
+
+* each slice alone, then all eight
+let slice = 0
+while slice < 9
+  alterparam alone = $&slice
+  reset
+  set number = "$&slice"
+
+  * offset with the outputs balanced
+  op
+  let offset = -(v(xcore.xamp.vgp) - v(xcore.xamp.vgn))
+  let s2diff = v(xcore.xamp.s2p) - v(xcore.xamp.s2n)
+  echo "block_vos_{$number} = $&offset"
+  echo "block_s2diff_{$number} = $&s2diff"
+  let level = v(xcore.xamp.s2p)
+  set level_s2p = "$&level"
+  let level = v(outp)
+  set level_outp = "$&level"
+  let level = v(outn)
+  set level_outn = "$&level"
+  let level = v(xcore.xamp.vgp)
+  set level_vgp = "$&level"
+  let level = v(xcore.xamp.vbn)
+  set level_vbn = "$&level"
+
+  * Gm and vg capacitance, o1 shorted differentially, current into vg
+  alter CSH = 1
+  alter IVG acmag=1
+  ac lin 1 1k 1k
+  let omega = 2 * pi * real(frequency)
+  let vgd = v(xcore.xamp.vgp) - v(xcore.xamp.vgn)
+  let gm_s = real(2 * i(VSH) / vgd)
+  let gm_q = imag(2 * i(VSH) / vgd)
+  let cvg_f = 2 * imag(1 / vgd) / omega
+  echo "block_gm_{$number} = $&gm_s"
+  echo "block_gmq_{$number} = $&gm_q"
+  echo "block_cvg_{$number} = $&cvg_f"
+  alter CSH = 1e-21
+  alter IVG acmag=0
+
+  * o1 load at 10 Hz, outputs grounded, current into o1
+  if (slice = 0) | (slice = 8)
+    alter COP = 1
+    alter CON = 1
+    alter IO1 acmag=1
+    ac lin 1 10 10
+    let omega = 2 * pi * real(frequency)
+    let yo1 = 1 / (v(xcore.xamp.o1p) - v(xcore.xamp.o1n))
+    let go1_s = real(yo1)
+    let co1_f = 2 * imag(yo1) / omega
+    echo "block_go1_{$number} = $&go1_s"
+    echo "block_co1m_{$number} = $&co1_f"
+    alter COP = 1e-21
+    alter CON = 1e-21
+    alter IO1 acmag=0
+  end
+
+  let slice = slice + 1
+end
+
+* stand-alone devices at the levels of the all-slice operating point
+alterparam level_s2p = $level_s2p
+alterparam level_outp = $level_outp
+alterparam level_outn = $level_outn
+alterparam level_vgp = $level_vgp
+alterparam level_vbn = $level_vbn
+reset
+op
+let i2_a = -i(VD2)
+let in_a = -i(VDN)
+echo "block_i2 = $&i2_a"
+echo "block_in = $&in_a"
+alter VG2 acmag=1
+alter VGN acmag=1
+alter VRP acmag=1
+alter VCI acmag=1
+alter VCF acmag=1
+alter VCM acmag=1
+ac lin 1 1k 1k
+let omega = 2 * pi * real(frequency)
+let gm2_s = real(-i(VD2))
+let gmn_s = real(-i(VDN))
+let creadout_f = abs(imag(i(VRP))) / omega
+let cin_f = abs(imag(i(VCI))) / omega
+let cfb_f = abs(imag(i(VCF))) / omega
+let cm_f = abs(imag(i(VCM))) / omega
+echo "block_gm2 = $&gm2_s"
+echo "block_gmn = $&gmn_s"
+echo "block_creadout = $&creadout_f"
+echo "block_cin = $&cin_f"
+echo "block_cfb = $&cfb_f"
+echo "block_cm = $&cm_f"
+alterparam alone = -1
+reset
+end
+
+* Restore the transient tolerance, because a d_cosim instance lowers trtol to 1.
+set xtrtol=7
+save v(outp) v(outn) v(done) v(cal) v(cmp) v(clk) v(rst_n)
+save v(flp0) v(flp1) v(flp2) v(flp3) v(flp4) v(flp5) v(flp6) v(flp7)
+
+* calibration transient
+echo "block_tstop = $&tstop"
+tran 1u $&tstop 0 1u
+set wr_singlescale
+set wr_vecnames
+wrdata outputs.txt v(outp) v(outn) v(cal) v(done)
+wrdata decisions.txt v(clk) v(rst_n) v(cal) v(cmp) v(flp0) v(flp1) v(flp2) v(flp3) v(flp4) v(flp5) v(flp6) v(flp7)
+echo "block_transient_end = $&tstop"
+quit
+.endc
+.end

@@ -1,0 +1,167 @@
+#!/usr/bin/env python3
+"""Model bench measurement tests"""
+import math
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES_DIR = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "tools"))
+import calstats  # noqa: E402
+import model_bench  # noqa: E402
+
+FAILURES = []
+
+
+def check(name, condition, detail=""):
+    print(f"{'ok  ' if condition else 'FAIL'} {name}{': ' + detail if detail and not condition else ''}", flush=True)
+    if not condition:
+        FAILURES.append(name)
+
+
+def close(value, expected, tolerance):
+    return math.isclose(value, expected, rel_tol=tolerance, abs_tol=0.0)
+
+
+def fails(name, action):
+    """The action must raise BenchError"""
+    try:
+        action()
+    except model_bench.BenchError as problem:
+        check(name, True)
+        return str(problem)
+    check(name, False, "no error raised")
+    return ""
+
+
+def log_case(name):
+    return (CASES_DIR / f"{name}.log").read_text()
+
+
+def parameters(name):
+    text = log_case(name)
+    model_bench.check_log(text, name)
+    return model_bench.slice_parameters(model_bench.block_values(text))
+
+
+def test_parameters():
+    # known values, every slice different, Gm printed negative
+    params = parameters("model_blocks_known")
+    gms = [2.1e-6, 2.2e-6, 2.3e-6, 2.4e-6, 2.5e-6, 2.6e-6, 2.7e-6, 2.8e-6]
+    offsets = [1.0e-3, -2.0e-3, 0.5e-3, -0.25e-3, 3.0e-3, -1.5e-3, 0.125e-3, -0.75e-3]
+    check("gm per slice in order, as magnitudes", all(close(params[f"gm{k}"], gms[k], 1e-6) for k in range(8)),
+          str([params[f"gm{k}"] for k in range(8)]))
+    check("offset per slice in order, sign kept", all(close(params[f"vos{k}"], offsets[k], 1e-6) for k in range(8)),
+          str([params[f"vos{k}"] for k in range(8)]))
+    check("cin, cfb and cm as printed", close(params["cin"], 20e-12, 1e-6) and close(params["cfb"], 0.2e-12, 1e-6)
+          and close(params["cm"], 40e-12, 1e-6))
+    check("cp is the all-slice vg capacitance less cin and cfb", close(params["cp"], 21.3e-12 - 20.2e-12, 1e-6),
+          f"{params['cp']:g}")
+    check("co1 is the one-slice o1 capacitance less cm", close(params["co1"], 0.6e-12, 1e-6), f"{params['co1']:g}")
+    check("ro1 is the inverse of the all-slice conductance", close(params["ro1"], 0.25e9, 1e-6), f"{params['ro1']:g}")
+    check("cl is 4.5 pF plus the readout", close(params["cl"], 4.51e-12, 1e-6), f"{params['cl']:g}")
+    check("stage 2 at the all-slice bias", close(params["gm_stage2"], 1.25e-6, 1e-6) and close(params["i2"], 1.08e-7, 1e-6)
+          and close(params["vos_stage2"], -9e-4, 1e-6), f"{params['gm_stage2']:g} {params['i2']:g} {params['vos_stage2']:g}")
+    check("no name of the slice table is taken by stage 2", "gm2" in params and close(params["gm2"], 2.3e-6, 1e-6)
+          and close(params["vos2"], 0.5e-3, 1e-6))
+
+    # refused logs
+    fails("a slice turned the other way fails", lambda: parameters("model_blocks_mixed_sign"))
+    message = fails("a missing o1 conductance fails", lambda: parameters("model_blocks_missing"))
+    check("the missing name is given", "go1_8" in message, message)
+    fails("a garbled number fails", lambda: parameters("model_blocks_garbled"))
+    fails("a line without '=' fails", lambda: parameters("model_blocks_no_equals"))
+    message = fails("a transient stopped with a timestep too small fails", lambda: parameters("model_blocks_stopped"))
+    check("the stop is quoted", "Timestep too small" in message, message)
+    fails("a transient without its end mark fails", lambda: parameters("model_blocks_unfinished"))
+    fails("a block operating point that fell back fails", lambda: parameters("model_blocks_no_op"))
+    fails("a value printed twice fails", lambda: model_bench.block_values("block_cm = 1e-11\nblock_cm = 2e-11\n"))
+    fails("a value that is not finite fails", lambda: model_bench.block_values("block_cm = nan\n"))
+
+
+def test_ripple():
+    # triangle of 2 mV and of 4 mV in the window, fourteen known decisions, flips 0, 3 and 5
+    bits = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 1, 0, 1, 1]
+    ripple, cmp, flips = model_bench.calibrated_ripple(CASES_DIR / "model_ripple_known", 0.6, 10e3, 3.002e-3)
+    check("calibrated ripple of a 2 mV triangle", close(ripple, 2e-3, 1e-6), f"{ripple:g}")
+    check("CMP of every cycle", cmp == bits, str(cmp))
+    check("final flip word", flips == 41, str(flips))
+    ripple, _, _ = model_bench.calibrated_ripple(CASES_DIR / "model_ripple_double", 0.6, 10e3, 3.002e-3)
+    check("calibrated ripple of a 4 mV triangle", close(ripple, 4e-3, 1e-6), f"{ripple:g}")
+    fails("a transient that ends before its stop time fails",
+          lambda: model_bench.calibrated_ripple(CASES_DIR / "model_ripple_stopped", 0.6, 10e3, 3.002e-3))
+    fails("a window less than 1 ms after DONE fails",
+          lambda: model_bench.calibrated_ripple(CASES_DIR / "model_ripple_early", 0.6, 10e3, 2.4e-3))
+    try:
+        model_bench.calibrated_ripple(CASES_DIR / "no_such_case", 0.6, 10e3, 3.002e-3)
+        check("a missing waveform file fails", False, "no error raised")
+    except (model_bench.BenchError, ValueError):
+        check("a missing waveform file fails", True)
+
+
+def test_error_figure():
+    check("error of a model 10 % high", close(model_bench.error_pct(1.1e-3, 1e-3), 10.0, 1e-9))
+    check("error of a model 10 % low", close(model_bench.error_pct(0.9e-3, 1e-3), 10.0, 1e-9))
+    check("error against the transistors, not the model", close(model_bench.error_pct(2e-3, 1e-3), 100.0, 1e-9))
+    fails("a transistor ripple of zero fails", lambda: model_bench.error_pct(1e-3, 0.0))
+
+
+def test_model_output():
+    figures = model_bench.model_figures("compiling\nripple_cal_mv = 2.5\ncmp_cycle_1 = 1\n")
+    check("model figures read", figures == {"ripple_cal_mv": 2.5, "cmp_cycle_1": 1.0}, str(figures))
+    fails("a garbled model figure fails", lambda: model_bench.model_figures("ripple_cal_mv = 2.5x\n"))
+
+
+def test_mismatch_zeroing():
+    corner = CASES_DIR / "model_corner.lib"
+    header = f".lib {corner} mos_tt_mismatch\n.lib {corner} cap_typ\n.option seed=3\n"
+    lines = model_bench.zero_mismatch(header)
+    expected = [".param fake_nmos_delvto_mm=0", ".param fake_nmos_dl_mm=0", ".param fake_pmos_delvto_mm=0"]
+    check("every plain mismatch coefficient of the named section is zeroed", lines == expected, str(lines))
+    check("a header without mismatch sections zeroes nothing", model_bench.zero_mismatch(f".lib {corner} mos_tt\n") == [])
+    fails("a section missing from the library fails", lambda: model_bench.zero_mismatch(f".lib {corner} mos_ff_mismatch\n"))
+
+
+def test_calstats():
+    # input devices of the slice, not of another subcircuit
+    devices = calstats.input_devices((CASES_DIR / "calstats_slice.spice").read_text())
+    check("NMOS input of the slice", devices["XMN1"] == ("lv", "nmos", 2.0, 2.0, 1), str(devices["XMN1"]))
+    check("PMOS input with its copies", devices["XMP1"] == ("hv", "pmos", 6.0, 3.0, 2), str(devices["XMP1"]))
+    fails("an input without a length fails",
+          lambda: calstats.input_devices((CASES_DIR / "calstats_slice_no_length.spice").read_text()))
+    fails("a slice without its PMOS input fails",
+          lambda: calstats.input_devices((CASES_DIR / "calstats_slice_no_pmos.spice").read_text()))
+    fails("a netlist without a slice fails", lambda: calstats.input_devices(".subckt other A B\n.ends other\n"))
+
+    # the kit's coefficients by oxide and polarity
+    kit = CASES_DIR / "calstats_kit"
+    check("thin-oxide NMOS coefficient", calstats.pelgrom(kit, "lv", "nmos") == 0.004)
+    check("thick-oxide PMOS coefficient", calstats.pelgrom(kit, "hv", "pmos") == 0.006)
+    fails("a missing coefficient fails", lambda: calstats.pelgrom(kit, "hv", "svaricap"))
+
+    # 2 mV and 1 mV a device, weighted by a Gm share of one quarter, then of three quarters
+    sigma = calstats.slice_sigma(0.004, 4.0, 0.006, 36.0, 1e-6, 4e-6)
+    check("offset sigma of a slice, NMOS share one quarter", close(sigma, 1.27475e-3, 1e-4), f"{sigma:g}")
+    sigma = calstats.slice_sigma(0.004, 4.0, 0.006, 36.0, 3e-6, 4e-6)
+    check("offset sigma of a slice, NMOS share three quarters", close(sigma, 2.15058e-3, 1e-4), f"{sigma:g}")
+    fails("an NMOS Gm above the slice's fails", lambda: calstats.slice_sigma(0.004, 4.0, 0.006, 36.0, 5e-6, 4e-6))
+    fails("a negative NMOS Gm fails", lambda: calstats.slice_sigma(0.004, 4.0, 0.006, 36.0, -1e-6, 4e-6))
+
+    # draw count
+    check("default draw count", calstats.draws_from({}) == calstats.DEFAULT_DRAWS)
+    check("draw count from the environment", calstats.draws_from({"CALSTATS_DRAWS": "25"}) == 25)
+    fails("a garbled draw count fails", lambda: calstats.draws_from({"CALSTATS_DRAWS": "2x5"}))
+    fails("a draw count of zero fails", lambda: calstats.draws_from({"CALSTATS_DRAWS": "0"}))
+
+
+def main():
+    for test in (test_parameters, test_ripple, test_error_figure, test_model_output, test_mismatch_zeroing, test_calstats):
+        print(f"{test.__name__}", flush=True)
+        test()
+    if FAILURES:
+        sys.exit(f"{len(FAILURES)} model bench tests failed: {', '.join(FAILURES)}")
+    print("all model bench tests passed")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,301 @@
+#!/usr/bin/env python3
+"""Real-number model against the transistors of one mismatch sample"""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench" / "lib"))
+from waveforms import calibration_cycles, read_columns, ripple_pp  # noqa: E402
+
+DECK = ROOT / "bench" / "model.sp"
+SLICES = 8
+CYCLES = 14
+LOAD = 4.5e-12
+SETTLE = 1e-3
+ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+                    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
+                    r"Unable to open input file|^Too (few|many) parameters for subcircuit", re.M)
+NO_OPERATING_POINT = re.compile(r"source stepping failed|Transient op", re.I)
+
+
+class BenchError(Exception):
+    pass
+
+
+def block_values(log_text):
+    """Values that the deck echoes as 'block_NAME = number'"""
+    values = {}
+    for line in log_text.splitlines():
+        if not line.strip().startswith("block_"):
+            continue
+        match = re.fullmatch(r"\s*block_(\w+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise BenchError(f"unreadable line '{line.strip()}'")
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise BenchError(f"not a number in '{line.strip()}'") from None
+        if not math.isfinite(value):
+            raise BenchError(f"a value that is not finite in '{line.strip()}'")
+        if match[1] in values:
+            raise BenchError(f"block_{match[1]} printed twice")
+        values[match[1]] = value
+    return values
+
+
+def need(values, name):
+    if name not in values:
+        raise BenchError(f"the deck printed no block_{name}")
+    return values[name]
+
+
+def slice_parameters(values):
+    """Parameters of the interface that come from the transistors, from the deck's echoed values
+
+    Gm is twice the current through the differential short of o1 over
+    vgp - vgn (i(o1p) - i(o1n) with i(o1n) = -i(o1p)). Every slice must
+    turn the same way and its quadrature part must stay small.
+    """
+    params = {}
+    signs = set()
+    for k in range(SLICES):
+        gm = need(values, f"gm_{k}")
+        quadrature = need(values, f"gmq_{k}")
+        if abs(gm) < 1e-9:
+            raise BenchError(f"slice {k} reads a Gm of {gm:g} S")
+        if abs(quadrature) > 0.05 * abs(gm):
+            raise BenchError(f"slice {k} has a quadrature Gm of {quadrature:g} S against {gm:g} S")
+        signs.add(gm > 0)
+        params[f"gm{k}"] = abs(gm)
+        params[f"vos{k}"] = need(values, f"vos_{k}")
+    if len(signs) != 1:
+        raise BenchError("the slices' Gm differ in sign")
+
+    # capacitances
+    params["cin"] = need(values, "cin")
+    params["cfb"] = need(values, "cfb")
+    params["cm"] = need(values, "cm")
+    params["cp"] = need(values, "cvg_8") - params["cin"] - params["cfb"]
+    params["co1"] = need(values, "co1m_0") - params["cm"]
+    params["cl"] = LOAD + need(values, "creadout")
+    for name in ("cin", "cfb", "cm", "cp", "co1", "cl"):
+        if params[name] <= 0:
+            raise BenchError(f"{name} reads {params[name]:g} F")
+
+    # o1 and stage 2
+    conductance = need(values, "go1_8")
+    if conductance <= 0:
+        raise BenchError(f"o1 reads a conductance of {conductance:g} S")
+    params["ro1"] = 1 / conductance
+    params["gm_stage2"] = need(values, "gm2")
+    params["i2"] = need(values, "i2")
+    params["vos_stage2"] = need(values, "s2diff_8")
+    if params["gm_stage2"] <= 0 or params["i2"] <= 0:
+        raise BenchError(f"stage 2 reads gm {params['gm_stage2']:g} S and i2 {params['i2']:g} A")
+    return params
+
+
+def check_log(text, what):
+    """Fail on an ngspice error, or on an operating point of the block runs that did not converge"""
+    found = ERRORS.search(text)
+    if found:
+        line = text[text.rfind("\n", 0, found.start()) + 1:text.find("\n", found.start())]
+        raise BenchError(f"{what}: ngspice reports '{line.strip()}'")
+    transient = text.find("block_tstop")
+    if transient < 0:
+        raise BenchError(f"{what}: the transient never started")
+    failed = NO_OPERATING_POINT.search(text, 0, transient)
+    if failed:
+        raise BenchError(f"{what}: an operating point of the block runs did not converge ('{failed[0]}')")
+    if "block_transient_end" not in text[transient:]:
+        raise BenchError(f"{what}: the transient did not finish")
+
+
+def calibrated_ripple(folder, threshold, fclk, tstop):
+    """Calibrated ripple, CMP of every cycle and the final flip bits, measured as mc_cal measures them"""
+    outputs = read_columns(folder / "outputs.txt", ("time", "outp", "outn", "cal", "done"))
+    names = ("time", "clk", "rst_n", "cal", "cmp") + tuple(f"flp{k}" for k in range(SLICES))
+    decisions = read_columns(folder / "decisions.txt", names)
+    time = outputs["time"]
+    if time[-1] < tstop * (1 - 1e-6):
+        raise BenchError(f"the transient stopped at {time[-1] * 1e3:.4f} ms, before {tstop * 1e3:.4f} ms")
+    cycles, final, cal_end = calibration_cycles(decisions, threshold, 1 / fclk)
+    if len(cycles) != CYCLES:
+        raise BenchError(f"calibration ran {len(cycles)} cycles, not {CYCLES}")
+    start = time[-1] - 3 / fclk
+    if start < cal_end + SETTLE - 1e-9:
+        raise BenchError(f"the calibrated window starts {1e3 * (start - cal_end):.3f} ms after DONE, not 1 ms")
+    difference = [p - n for p, n in zip(outputs["outp"], outputs["outn"])]
+    ripple = ripple_pp(time, difference, start, 3, 1 / fclk)
+    return ripple, [int(high) for high, _ in cycles], sum(1 << k for k, bit in enumerate(final) if bit)
+
+
+def zero_mismatch(header_text):
+    """'.param NAME=0' for every mismatch coefficient of the kit's mismatch libraries that the header names
+
+    Only top-level parameters whose value is a plain number are set. Mismatch
+    that a library draws inside a subcircuit (the MIM area term) stays drawn.
+    """
+    names = []
+    for path, section in re.findall(r"(?im)^\.lib\s+(\S+)\s+(\S+_mismatch)\s*$", header_text):
+        library = Path(path.strip("\"'"))
+        text = library.read_text(errors="replace")
+        body = re.search(rf"(?ims)^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl", text)
+        if not body:
+            raise BenchError(f"{library} has no section {section}")
+        for include in re.findall(r"(?im)^\s*\.include\s+(\S+)", body[1]):
+            source = library.parent / include.strip("\"'")
+            depth = 0
+            for line in source.read_text(errors="replace").splitlines():
+                word = line.strip().lower()
+                depth += word.startswith(".subckt") - word.startswith(".ends")
+                match = re.fullmatch(r"\.param\s+(\w+_mm)\s*=\s*[-+0-9.eE]+\s*", line.strip(), re.I)
+                if match and depth == 0 and match[1] not in names:
+                    names.append(match[1])
+    return [f".param {name}=0" for name in names]
+
+
+def compose(header, netlist, blocks, zeros):
+    """Deck text: header, zeroed coefficients, netlist, then this bench's deck"""
+    body = DECK.read_text().replace("$ROOT", str(ROOT))
+    default = ".param blocks=1\n"
+    if body.count(default) != 1:
+        raise BenchError(f"{DECK} must hold exactly one line '{default.strip()}'")
+    body = body.replace(default, f".param blocks={int(blocks)}\n")
+    title, rest = body.split("\n", 1)
+    lines = [title, f".include {header}"] + zeros + [f".include {netlist}", rest]
+    return "\n".join(lines)
+
+
+def run_ngspice(folder, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(text)
+    log = open(folder / "run.log", "w")
+    environment = dict(os.environ, ROOT=str(ROOT))
+    # Buffer by line, so that the echoed values and ngspice's notes keep their order in the log.
+    return subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                            env=environment)
+
+
+def wait_cpu(process):
+    """Exit code and CPU seconds of a finished child"""
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def model_figures(text):
+    """The 'name = number' lines of the model's runner"""
+    figures = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if match:
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:
+                raise BenchError(f"the model printed '{line.strip()}'") from None
+    return figures
+
+
+def error_pct(model, transistors):
+    if transistors <= 0:
+        raise BenchError(f"the transistors' calibrated ripple reads {transistors:g}")
+    return 100 * abs(model - transistors) / transistors
+
+
+def write_params(path, params):
+    lines = [f"{name} = {value:.9g}" for name, value in params.items()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    # find the sample
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as problem:
+        sys.exit(f"model bench: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set ({problem})")
+
+    try:
+        # start the block run and, with mismatch, the run without it
+        header_text = header.read_text()
+        mismatch = re.search(r"(?im)^\.lib\s+\S+\s+\S+_mismatch\s*$", header_text) is not None
+        print(f"model bench: block and calibration run in {folder / 'blocks'}", flush=True)
+        runs = {"blocks": run_ngspice(folder / "blocks", compose(header, netlist, True, []))}
+        if mismatch:
+            zeros = zero_mismatch(header_text)
+            if not zeros:
+                raise BenchError("the header names mismatch libraries without coefficients")
+            print(f"model bench: floor run with {len(zeros)} mismatch coefficients at zero in {folder / 'floor'}", flush=True)
+            runs["floor"] = run_ngspice(folder / "floor", compose(header, netlist, False, zeros))
+        seconds = {}
+        for name, process in runs.items():
+            code, seconds[name] = wait_cpu(process)
+            if code != 0:
+                raise BenchError(f"ngspice of the {name} run exited with {code}")
+            print(f"model bench: {name} run finished after {seconds[name]:.0f} CPU-s", flush=True)
+
+        # transistor figures
+        text = (folder / "blocks" / "run.log").read_text(errors="replace")
+        check_log(text, "blocks run")
+        values = block_values(text)
+        params = {"fclk": 10e3}
+        params |= slice_parameters(values)
+        tstop = need(values, "tstop")
+        threshold = 0.5 * vdd
+        ripple_tran, cmp_tran, flips_tran = calibrated_ripple(folder / "blocks", threshold, params["fclk"], tstop)
+        if mismatch:
+            floor_log = (folder / "floor" / "run.log").read_text(errors="replace")
+            check_log(floor_log, "floor run")
+            floor, _, _ = calibrated_ripple(folder / "floor", threshold, params["fclk"], need(block_values(floor_log), "tstop"))
+        else:
+            floor = ripple_tran
+        params["floor"] = floor
+        params |= {"tidle": 0.0, "trst": 20e-6, "tsettle": SETTLE}
+        write_params(folder / "model.params", params)
+
+        # model on the same parameters
+        print("model bench: running the model", flush=True)
+        done = subprocess.run([sys.executable, str(ROOT / "tools" / "run_model.py"), "--params", str(folder / "model.params"),
+                               "--out", str(folder / "model")], cwd=ROOT, capture_output=True, text=True)
+        (folder / "model.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0:
+            raise BenchError(f"the model failed ({done.returncode}): {(done.stderr or done.stdout).strip()[-400:]}")
+        figures = model_figures(done.stdout)
+        if "ripple_cal_mv" not in figures:
+            raise BenchError("the model printed no ripple_cal_mv")
+        missing = [k for k in range(1, CYCLES + 1) if f"cmp_cycle_{k}" not in figures]
+        if missing:
+            raise BenchError(f"the model printed no CMP for cycle {', '.join(map(str, missing))}")
+        cmp_model = [int(figures[f"cmp_cycle_{k}"]) for k in range(1, CYCLES + 1)]
+        ripple_model = 1e-3 * figures["ripple_cal_mv"]
+        error = error_pct(ripple_model, ripple_tran)
+    except (OSError, ValueError, BenchError) as problem:
+        sys.exit(f"model bench failed: {problem}")
+
+    # report
+    for name, value in params.items():
+        print(f"{name} = {value:.6g}")
+    for k, (tran, model) in enumerate(zip(cmp_tran, cmp_model), start=1):
+        print(f"cmp_tran_cycle_{k} = {tran}")
+        print(f"cmp_model_cycle_{k} = {model}")
+    print(f"cmp_cycles_differ = {sum(a != b for a, b in zip(cmp_tran, cmp_model))}")
+    print(f"flip_word_tran = {flips_tran}")
+    if "flip_word" in figures:
+        print(f"flip_word_model = {int(figures['flip_word'])}")
+    for name, value in seconds.items():
+        print(f"cpu_{name}_s = {value:.1f}")
+    print(f"floor_mv = {1e3 * floor:.4g}")
+    print(f"ripple_tran_mv = {1e3 * ripple_tran:.4g}")
+    print(f"ripple_model_mv = {1e3 * ripple_model:.4g}")
+    print(f"ripple_error_pct = {error:.4g}")
+
+
+if __name__ == "__main__":
+    main()
