@@ -97,51 +97,6 @@ VSH o1short xcore.xamp.o1n 0
 COP outp 0 1e-21
 CON outn 0 1e-21
 
-* stand-alone devices at the in-place levels of the all-slice operating point
-* Their sources take those levels through alterparam, because an E source
-* copying a node of the amplifier into a device stopped every operating point
-* of a mismatch sample from converging by gmin stepping.
-.param level_s2p=0.3 level_outp=0.6 level_outn=0.6 level_vgp=0.17 level_vbn=0.4
-
-* stage-2 input device, gate at s2p and drain at outn, so its current is
-* that of one stage-2 side. The size is XN1's in the stage-2 netlist.
-VG2 g2 0 dc {level_s2p} ac 0
-VD2 d2 0 {level_outn}
-XN2R d2 g2 0 0 sg13_lv_nmos w=0.15u l=10u
-
-* slice NMOS input, gate at vgp, drain at the 0.14 V that the slice's
-* cascode holds. Its Gm against a slice's gives the share of the NMOS inputs
-* in the slice offset. The size is XMN1's in the slice netlist.
-VGN gnr 0 dc {level_vgp} ac 0
-VDN dnr 0 0.14
-XMNR dnr gnr 0 0 sg13_lv_nmos w=2u l=1u
-
-* comparator readout, inputs at the output levels
-* It is read disabled, because enabled with equal inputs its latch left
-* the operating point without a solution. Its input gates add femtofarads
-* against the 4.5 pF load either way.
-VRP rinp 0 dc {level_outp} ac 0
-VRN rinn 0 {level_outn}
-VRB rvbn 0 {level_vbn}
-VRCAL rcal 0 0
-VRCALB rcalb 0 {vdd}
-xreadout rinp rinn rcal rcalb rcmp rvbn vdd 0 cmp_readout
-
-* gain and Miller capacitors, stand-alone, of the sizes in the amplifier
-* and stage-2 netlists
-VCI cinr 0 dc 0 ac 0
-XCI1 cinr 0 cap_cmim w=66.6u l=66.6u
-XCI2 cinr 0 cap_cmim w=66.6u l=66.6u
-XCI3 cinr 0 cap_cmim w=66.6u l=66.6u
-VCF cfbr 0 dc 0 ac 0
-XCF1 cfbr 0 cap_cmim w=11.41u l=11.41u
-VCM cmr 0 dc 0 ac 0
-XCM1 cmr 0 cap_cmim w=73u l=73u
-XCM2 cmr 0 cap_cmim w=73u l=73u
-XCM3 cmr 0 cap_cmim w=73u l=73u
-XCM4 cmr 0 cap_cmim w=73u l=73u
-XCM5 cmr 0 cap_cmim w=73u l=73u
-
 * charge-balanced start, at the idle levels of tt
 .ic v(xcore.xamp.vgp)=0.1684 v(xcore.xamp.vgn)=0.1684 v(xcore.xamp.o1p)=0.392 v(xcore.xamp.o1n)=0.392
 .ic v(outp)={vdd / 2} v(outn)={vdd / 2}
@@ -162,17 +117,21 @@ while slice < 9
   let offset = -(v(xcore.xamp.vgp) - v(xcore.xamp.vgn))
   let s2diff = v(xcore.xamp.s2p) - v(xcore.xamp.s2n)
   echo "block_vos_{$number} = $&offset"
+  let outdiff = v(outp) - v(outn)
   echo "block_s2diff_{$number} = $&s2diff"
-  let level = v(xcore.xamp.s2p)
-  set level_s2p = "$&level"
-  let level = v(outp)
-  set level_outp = "$&level"
-  let level = v(outn)
-  set level_outn = "$&level"
-  let level = v(xcore.xamp.vgp)
-  set level_vgp = "$&level"
-  let level = v(xcore.xamp.vbn)
-  set level_vbn = "$&level"
+  echo "block_outdiff_{$number} = $&outdiff"
+  if slice = 8
+    let level = v(xcore.xamp.s2p)
+    echo "block_level_s2p = $&level"
+    let level = v(outp)
+    echo "block_level_outp = $&level"
+    let level = v(outn)
+    echo "block_level_outn = $&level"
+    let level = v(xcore.xamp.vgp)
+    echo "block_level_vgp = $&level"
+    let level = v(xcore.xamp.vbn)
+    echo "block_level_vbn = $&level"
+  end
 
   * Gm and vg capacitance, o1 shorted differentially, current into vg
   alter CSH = 1
@@ -209,38 +168,6 @@ while slice < 9
   let slice = slice + 1
 end
 
-* stand-alone devices at the levels of the all-slice operating point
-alterparam level_s2p = $level_s2p
-alterparam level_outp = $level_outp
-alterparam level_outn = $level_outn
-alterparam level_vgp = $level_vgp
-alterparam level_vbn = $level_vbn
-reset
-op
-let i2_a = -i(VD2)
-let in_a = -i(VDN)
-echo "block_i2 = $&i2_a"
-echo "block_in = $&in_a"
-alter VG2 acmag=1
-alter VGN acmag=1
-alter VRP acmag=1
-alter VCI acmag=1
-alter VCF acmag=1
-alter VCM acmag=1
-ac lin 1 1k 1k
-let omega = 2 * pi * real(frequency)
-let gm2_s = real(-i(VD2))
-let gmn_s = real(-i(VDN))
-let creadout_f = abs(imag(i(VRP))) / omega
-let cin_f = abs(imag(i(VCI))) / omega
-let cfb_f = abs(imag(i(VCF))) / omega
-let cm_f = abs(imag(i(VCM))) / omega
-echo "block_gm2 = $&gm2_s"
-echo "block_gmn = $&gmn_s"
-echo "block_creadout = $&creadout_f"
-echo "block_cin = $&cin_f"
-echo "block_cfb = $&cfb_f"
-echo "block_cm = $&cm_f"
 alterparam alone = -1
 reset
 end

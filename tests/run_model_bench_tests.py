@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 """Model bench measurement tests"""
 import math
+import os
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES_DIR = ROOT / "tests" / "cases"
+RUN_DIR = ROOT / "build" / "tests" / "model_fixture"
 sys.path.insert(0, str(ROOT / "tools"))
 import calstats  # noqa: E402
 import model_bench  # noqa: E402
@@ -40,8 +42,8 @@ def log_case(name):
 
 def parameters(name):
     text = log_case(name)
-    model_bench.check_log(text, name)
-    return model_bench.slice_parameters(model_bench.block_values(text))
+    fallbacks = model_bench.check_log(text, name)
+    return model_bench.slice_parameters(model_bench.block_values(text) | {"op_fallbacks": fallbacks})
 
 
 def test_parameters():
@@ -61,7 +63,16 @@ def test_parameters():
     check("ro1 is the inverse of the all-slice conductance", close(params["ro1"], 0.25e9, 1e-6), f"{params['ro1']:g}")
     check("cl is 4.5 pF plus the readout", close(params["cl"], 4.51e-12, 1e-6), f"{params['cl']:g}")
     check("stage 2 at the all-slice bias", close(params["gm_stage2"], 1.25e-6, 1e-6) and close(params["i2"], 1.08e-7, 1e-6)
-          and close(params["vos_stage2"], -9e-4, 1e-6), f"{params['gm_stage2']:g} {params['i2']:g} {params['vos_stage2']:g}")
+          and close(params["vos_stage2"], -5e-4, 1e-6), f"{params['gm_stage2']:g} {params['i2']:g} {params['vos_stage2']:g}")
+    offset, gain = model_bench.stage2_offset(model_bench.block_values(log_case("model_blocks_known")))
+    check("stage-2 offset and gain from the line through the slices' points", close(offset, -5e-4, 1e-6) and close(gain, 200, 1e-6),
+          f"{offset:g} {gain:g}")
+    flat = {f"outdiff_{k}": 1e-5 * k for k in range(9)} | {f"s2diff_{k}": 1e-3 + 1e-6 * k for k in range(9)}
+    offset, gain = model_bench.stage2_offset(flat)
+    check("stage-2 offset of the all-slice point where the outputs stay balanced", close(offset, 1.008e-3, 1e-9) and gain is None,
+          f"{offset:g} {gain}")
+    falling = {f"outdiff_{k}": 0.01 * k for k in range(9)} | {f"s2diff_{k}": -1e-4 * k for k in range(9)}
+    fails("a stage-2 gain of the wrong sign fails", lambda: model_bench.stage2_offset(falling))
     check("no name of the slice table is taken by stage 2", "gm2" in params and close(params["gm2"], 2.3e-6, 1e-6)
           and close(params["vos2"], 0.5e-3, 1e-6))
 
@@ -74,7 +85,18 @@ def test_parameters():
     message = fails("a transient stopped with a timestep too small fails", lambda: parameters("model_blocks_stopped"))
     check("the stop is quoted", "Timestep too small" in message, message)
     fails("a transient without its end mark fails", lambda: parameters("model_blocks_unfinished"))
-    fails("a block operating point that fell back fails", lambda: parameters("model_blocks_no_op"))
+    check("a block operating point reached by the fallback is counted",
+          model_bench.check_log(log_case("model_blocks_no_op"), "fallback") == 1)
+    check("a clean log counts no fallback", model_bench.check_log(log_case("model_blocks_known"), "clean") == 0)
+    wild = log_case("model_blocks_known").replace("block_vos_4 = 3.000000E-03", "block_vos_4 = 1.300000E-02")
+    fails("an offset beyond the servo's range fails",
+          lambda: model_bench.slice_parameters(model_bench.block_values(wild)))
+    devices = "block_i2 = 1e-7\nblock_devices_end = 1\n"
+    model_bench.check_devices_log(devices)
+    check("a clean devices log passes", True)
+    fails("a devices run whose operating point fell back fails",
+          lambda: model_bench.check_devices_log("Warning: source stepping failed\nNote: Transient op started\n" + devices))
+    fails("an unfinished devices run fails", lambda: model_bench.check_devices_log("block_i2 = 1e-7\n"))
     fails("a value printed twice fails", lambda: model_bench.block_values("block_cm = 1e-11\nblock_cm = 2e-11\n"))
     fails("a value that is not finite fails", lambda: model_bench.block_values("block_cm = nan\n"))
 
@@ -122,6 +144,33 @@ def test_mismatch_zeroing():
     fails("a section missing from the library fails", lambda: model_bench.zero_mismatch(f".lib {corner} mos_ff_mismatch\n"))
 
 
+def test_deck():
+    """The deck's own measurements on a linear stand-in with known parameters"""
+    RUN_DIR.mkdir(parents=True, exist_ok=True)
+    (RUN_DIR / ".spiceinit").write_text("set num_threads=1\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(RUN_DIR)
+    header = RUN_DIR / "header.spice"
+    header.write_text("* fixture at 1.2 V\n.temp 27\n.param vdd=1.2\n")
+    try:
+        values, _ = model_bench.transistor_values(RUN_DIR, header, CASES_DIR / "model_fixture.spice")
+        params = model_bench.slice_parameters(values)
+    except model_bench.BenchError as problem:
+        check("the deck runs on the stand-in", False, f"{problem}, see {RUN_DIR}")
+        return
+    check("the deck runs on the stand-in without fallback", values["op_fallbacks"] == 0)
+    gms = [(21 + k) * 0.1e-6 for k in range(8)]
+    offsets = [1.0e-3, -2.0e-3, 0.5e-3, -0.25e-3, 3.0e-3, -1.5e-3, 0.125e-3, -0.75e-3]
+    check("Gm of each slice alone, twice the current through the short", all(close(params[f"gm{k}"], gms[k], 1e-3) for k in range(8)),
+          str([params[f"gm{k}"] for k in range(8)]))
+    # The slice also carries the stand-in's stage-2 offset over its o1 resistance, 0.2 uV.
+    check("offset of each slice alone, with its sign", all(abs(params[f"vos{k}"] - offsets[k]) < 0.5e-6 for k in range(8)),
+          str([params[f"vos{k}"] for k in range(8)]))
+    expected = {"cin": 13.30668e-12, "cfb": 0.1301881e-12, "cm": 26.645e-12, "cp": 6.5631319e-12, "co1": 0.5e-12,
+                "ro1": 2e10, "cl": 4.525e-12, "gm_stage2": 1.5e-6, "i2": 6.0375e-7, "vos_stage2": 5e-3}
+    for name, value in expected.items():
+        check(f"{name} of the stand-in", close(params[name], value, 2e-3), f"{params[name]:g} against {value:g}")
+
+
 def test_calstats():
     # input devices of the slice, not of another subcircuit
     devices = calstats.input_devices((CASES_DIR / "calstats_slice.spice").read_text())
@@ -155,7 +204,7 @@ def test_calstats():
 
 
 def main():
-    for test in (test_parameters, test_ripple, test_error_figure, test_model_output, test_mismatch_zeroing, test_calstats):
+    for test in (test_parameters, test_ripple, test_error_figure, test_model_output, test_mismatch_zeroing, test_calstats, test_deck):
         print(f"{test.__name__}", flush=True)
         test()
     if FAILURES:

@@ -92,15 +92,7 @@ def main():
             raise BenchError("calstats runs without mismatch, but the header draws a sample")
 
         # block and calibration run
-        print(f"calstats: block and calibration run in {folder / 'blocks'}", flush=True)
-        process = model_bench.run_ngspice(folder / "blocks", model_bench.compose(header, netlist, True, []))
-        code, seconds = model_bench.wait_cpu(process)
-        if code != 0:
-            raise BenchError(f"ngspice exited with {code}")
-        print(f"calstats: block run finished after {seconds:.0f} CPU-s", flush=True)
-        text = (folder / "blocks" / "run.log").read_text(errors="replace")
-        model_bench.check_log(text, "blocks run")
-        values = model_bench.block_values(text)
+        values, seconds = model_bench.transistor_values(folder, header, netlist)
         params = {"fclk": 10e3} | model_bench.slice_parameters(values)
         floor, _, _ = model_bench.calibrated_ripple(folder / "blocks", 0.5 * vdd, params["fclk"], model_bench.need(values, "tstop"))
 
