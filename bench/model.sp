@@ -43,7 +43,7 @@ RINN sinn inn 1k
 * amplifier, controller and loads
 xcore vdd 0 inp inn outp outn ibias clk en0 en1 en2 en3 en4 en5 en6 en7
 + flp0 flp1 flp2 flp3 flp4 flp5 flp6 flp7 cal cmp almslice_core
-xlogic cmp mode rst_n clk done_raw cal flp7 flp6 flp5 flp4 flp3 flp2 flp1 flp0
+xlogic cmp mode rst_n clk done_raw call flpl7 flpl6 flpl5 flpl4 flpl3 flpl2 flpl1 flpl0
 + enl7 enl6 enl5 enl4 enl3 enl2 enl1 enl0 almslice_logic
 xdone done_raw done done_b vdd 0 ctl_buffer
 CLP outp 0 4.5p
@@ -52,6 +52,8 @@ CLN outn 0 4.5p
 * slices enabled alone, or all of them with alone=8
 * As in mc_cal, a servo from the outputs across the virtual grounds holds
 * the outputs balanced, so vgp - vgn reads the offset of what is enabled.
+* These analyses follow the calibration transient, so CAL and every FLP
+* are held low here instead of being left to the controller's last state.
 * The servo senses the outputs through 1 GOhm and 1 F, so that it acts at
 * DC only and opens every loop in the small-signal runs.
 .param ron={(alone < 0) ? 1 : 1e12} roff={(alone < 0) ? 1e12 : 1}
@@ -73,6 +75,24 @@ VAL4 al4 0 {((alone == 4) || (alone == 8)) * vdd}
 VAL5 al5 0 {((alone == 5) || (alone == 8)) * vdd}
 VAL6 al6 0 {((alone == 6) || (alone == 8)) * vdd}
 VAL7 al7 0 {((alone == 7) || (alone == 8)) * vdd}
+RCL call cal {ron}
+RCZ cal 0 {roff}
+RFL0 flpl0 flp0 {ron}
+RFL1 flpl1 flp1 {ron}
+RFL2 flpl2 flp2 {ron}
+RFL3 flpl3 flp3 {ron}
+RFL4 flpl4 flp4 {ron}
+RFL5 flpl5 flp5 {ron}
+RFL6 flpl6 flp6 {ron}
+RFL7 flpl7 flp7 {ron}
+RFZ0 flp0 0 {roff}
+RFZ1 flp1 0 {roff}
+RFZ2 flp2 0 {roff}
+RFZ3 flp3 0 {roff}
+RFZ4 flp4 0 {roff}
+RFZ5 flp5 0 {roff}
+RFZ6 flp6 0 {roff}
+RFZ7 flp7 0 {roff}
 RAL0 al0 en0 {roff}
 RAL1 al1 en1 {roff}
 RAL2 al2 en2 {roff}
@@ -103,6 +123,27 @@ CON outn 0 1e-21
 
 .control
 set num_threads=1
+
+* The calibration transient runs first, because once, with the block
+* analyses ahead of it, the controller calibrated while the CAL line
+* stayed low, on the extracted array of a mismatch sample.
+* Restore the transient tolerance, because a d_cosim instance lowers trtol to 1.
+set xtrtol=7
+save v(outp) v(outn) v(done) v(cal) v(cmp) v(clk) v(rst_n)
+save v(flp0) v(flp1) v(flp2) v(flp3) v(flp4) v(flp5) v(flp6) v(flp7)
+
+* calibration transient
+echo "block_tstop = $&tstop"
+tran 1u $&tstop 0 1u
+set wr_singlescale
+set wr_vecnames
+wrdata outputs.txt v(outp) v(outn) v(cal) v(done)
+wrdata decisions.txt v(clk) v(rst_n) v(cal) v(cmp) v(flp0) v(flp1) v(flp2) v(flp3) v(flp4) v(flp5) v(flp6) v(flp7)
+echo "block_transient_end = $&tstop"
+
+* block analyses with every node saved, their counters in the constant plot
+save all
+setplot const
 if blocks > 0.5
 
 * each slice alone, then all eight
@@ -168,23 +209,8 @@ while slice < 9
   let slice = slice + 1
 end
 
-alterparam alone = -1
-reset
 end
 
-* Restore the transient tolerance, because a d_cosim instance lowers trtol to 1.
-set xtrtol=7
-save v(outp) v(outn) v(done) v(cal) v(cmp) v(clk) v(rst_n)
-save v(flp0) v(flp1) v(flp2) v(flp3) v(flp4) v(flp5) v(flp6) v(flp7)
-
-* calibration transient
-echo "block_tstop = $&tstop"
-tran 1u $&tstop 0 1u
-set wr_singlescale
-set wr_vecnames
-wrdata outputs.txt v(outp) v(outn) v(cal) v(done)
-wrdata decisions.txt v(clk) v(rst_n) v(cal) v(cmp) v(flp0) v(flp1) v(flp2) v(flp3) v(flp4) v(flp5) v(flp6) v(flp7)
-echo "block_transient_end = $&tstop"
 quit
 .endc
 .end

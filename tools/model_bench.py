@@ -141,9 +141,10 @@ def check_log(text, what):
     transient = text.find("block_tstop")
     if transient < 0:
         raise BenchError(f"{what}: the transient never started")
-    if "block_transient_end" not in text[transient:]:
+    end = text.find("block_transient_end", transient)
+    if end < 0:
         raise BenchError(f"{what}: the transient did not finish")
-    return text.count("Transient op finished", 0, transient)
+    return text.count("Transient op finished", end)
 
 
 def check_devices_log(text):
