@@ -114,9 +114,20 @@ layout-plot: layout
 logic: bench/logic/almslice_cal_tb.sv bench/logic/almslice_cal_reset_tb.sv
 	$(SIGNOFF) sim $(CONFIG) logic --corner tt --out $(RUN_DIR)/logic
 
-# targets to come
-model-check cal-stats:
-	@echo "$@: not built yet"; exit 1
+# Model against transistors on the four samples of model_agreement.
+# MODEL_SAMPLES and MODEL_SEED select other draws.
+MODEL_SAMPLES ?= 4
+MODEL_SEED ?= 0
+model-check: cosim
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples $(MODEL_SAMPLES) --seed $(MODEL_SEED) \
+		--out $(RUN_DIR)/model_s$(MODEL_SAMPLES)_seed$(MODEL_SEED)
+
+# long model record of calibration over many offset draws, kept in its log
+CAL_STATS_DRAWS ?= 100000
+cal-stats: cosim
+	@mkdir -p $(RUN_DIR)
+	bash -o pipefail -c 'CALSTATS_DRAWS=$(CAL_STATS_DRAWS) $(SIGNOFF) sim $(CONFIG) calstats --corner tt \
+		--out $(RUN_DIR)/cal_stats | tee $(RUN_DIR)/cal_stats.log'
 
 # the generated CLK source of the transient testbenches
 .PHONY: clock-pwl
@@ -131,6 +142,7 @@ measure-tests:
 	$(PYTHON) tests/run_pex_tests.py
 	$(PYTHON) tests/run_model_tests.py
 	$(PYTHON) tests/run_logic_bench_tests.py
+	$(PYTHON) tests/run_model_bench_tests.py
 	@mkdir -p build
 	$(PYTHON) tools/clock_pwl.py --out build/clock_pwl.inc
 	cmp build/clock_pwl.inc bench/lib/clock_pwl.inc

@@ -26,6 +26,8 @@ almslice model: slice parameters in place and the calibrated ripple of one sampl
 .csparam tsettle={tsettle}
 .csparam fclk={fclk}
 .csparam blocks={blocks}
+.param tmax=1u
+.csparam tmax={tmax}
 
 * supply and bias
 VSUP vsup 0 {vdd}
@@ -136,7 +138,7 @@ save v(flp0) v(flp1) v(flp2) v(flp3) v(flp4) v(flp5) v(flp6) v(flp7)
 
 * calibration transient
 echo "block_tstop = $&tstop"
-tran 1u $&tstop 0 1u
+tran 1u $&tstop 0 $&tmax
 set wr_singlescale
 set wr_vecnames
 wrdata outputs.txt v(outp) v(outn) v(cal) v(done)

@@ -144,6 +144,18 @@ def test_mismatch_zeroing():
     fails("a section missing from the library fails", lambda: model_bench.zero_mismatch(f".lib {corner} mos_ff_mismatch\n"))
 
 
+def test_step_bound():
+    deck = ROOT / "bench" / "model.sp"
+    text = model_bench.compose(deck, Path("header.spice"), Path("cells.spice"), step="0.8u")
+    check("the retry's step bound replaces the deck's", ".param tmax=0.8u\n" in text and ".param tmax=1u\n" not in text)
+    text = model_bench.compose(deck, Path("header.spice"), Path("cells.spice"))
+    check("the first run keeps the deck's 1 us bound", ".param tmax=1u\n" in text)
+    fails("a deck without the bound's line fails", lambda: model_bench.set_param("tran 1u 1m\n", deck, "tmax", "1u", "0.8u"))
+    stopped = "doAnalyses: TRAN:  Timestep too small; time = 0.00171028, timestep = 1.25e-18: cause unrecorded.\n"
+    check("a stopped transient is recognised", model_bench.STOPPED.search("note\n" + stopped) is not None)
+    check("a clean log is not taken for a stop", model_bench.STOPPED.search(log_case("model_blocks_known")) is None)
+
+
 def test_deck():
     """The deck's own measurements on a linear stand-in with known parameters"""
     RUN_DIR.mkdir(parents=True, exist_ok=True)
@@ -204,7 +216,7 @@ def test_calstats():
 
 
 def main():
-    for test in (test_parameters, test_ripple, test_error_figure, test_model_output, test_mismatch_zeroing, test_calstats, test_deck):
+    for test in (test_parameters, test_ripple, test_error_figure, test_model_output, test_mismatch_zeroing, test_step_bound, test_calstats, test_deck):
         print(f"{test.__name__}", flush=True)
         test()
     if FAILURES:

@@ -22,6 +22,8 @@ SETTLE = 1e-3
 ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
                     r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
                     r"Unable to open input file|^Too (few|many) parameters for subcircuit", re.M)
+STOPPED = re.compile(r"^.*Timestep too small.*$", re.M)
+RETRY_STEP = "0.8u"
 NO_OPERATING_POINT = re.compile(r"source stepping failed|Transient op", re.I)
 
 
@@ -201,7 +203,15 @@ def zero_mismatch(header_text):
     return [f".param {name}=0" for name in names]
 
 
-def compose(deck, header, netlist, before=(), blocks=None):
+def set_param(body, deck, name, default, value):
+    """The deck with its one line '.param NAME=DEFAULT' set to VALUE"""
+    line = f".param {name}={default}\n"
+    if body.count(line) != 1:
+        raise BenchError(f"{deck} must hold exactly one line '{line.strip()}'")
+    return body.replace(line, f".param {name}={value}\n")
+
+
+def compose(deck, header, netlist, before=(), blocks=None, step=None):
     """Deck text: its title, the header, the given lines, the netlist, then the deck
 
     The netlist comes before the deck's own includes, because ngspice keeps
@@ -209,24 +219,43 @@ def compose(deck, header, netlist, before=(), blocks=None):
     """
     body = deck.read_text().replace("$ROOT", str(ROOT))
     if blocks is not None:
-        default = ".param blocks=1\n"
-        if body.count(default) != 1:
-            raise BenchError(f"{deck} must hold exactly one line '{default.strip()}'")
-        body = body.replace(default, f".param blocks={int(blocks)}\n")
+        body = set_param(body, deck, "blocks", "1", int(blocks))
+    if step is not None:
+        body = set_param(body, deck, "tmax", "1u", step)
     title, rest = body.split("\n", 1)
     return "\n".join([title, f".include {header}", *before, f".include {netlist}", rest])
+
+
+def run_deck(folder, text_with_step, what):
+    """Exit code, CPU seconds and retries of a deck run, with one retry after a stopped transient
+
+    A transient of this circuit can stop with a timestep too small within
+    microseconds of a clock edge, and such a stop moves whenever any event
+    timing moves. The deck is then run once more under a step bound of 0.8 us
+    in place of 1 us, and the stopped log is kept beside it.
+    """
+    code, seconds = wait_cpu(run_ngspice(folder, text_with_step(None)))
+    log = folder / "run.log"
+    stopped = STOPPED.search(log.read_text(errors="replace"))
+    if not stopped:
+        return code, seconds, 0
+    log.rename(folder / "stopped.log")
+    print(f"model bench: the {what} stopped ({stopped[0].strip()}), so it runs again with a 0.8 us step bound", flush=True)
+    code, more = wait_cpu(run_ngspice(folder, text_with_step(RETRY_STEP)))
+    return code, seconds + more, 1
 
 
 def transistor_values(folder, header, netlist):
     """Values of the block run and of the stand-alone devices at its levels, and their CPU seconds"""
     print(f"model bench: block and calibration run in {folder / 'blocks'}", flush=True)
-    code, seconds = wait_cpu(run_ngspice(folder / "blocks", compose(DECK, header, netlist, blocks=True)))
+    code, seconds, retries = run_deck(folder / "blocks", lambda step: compose(DECK, header, netlist, blocks=True, step=step),
+                                      "block run")
     if code != 0:
         raise BenchError(f"ngspice of the block run exited with {code}")
     print(f"model bench: block run finished after {seconds:.0f} CPU-s", flush=True)
     text = (folder / "blocks" / "run.log").read_text(errors="replace")
     fallbacks = check_log(text, "blocks run")
-    values = block_values(text) | {"op_fallbacks": fallbacks}
+    values = block_values(text) | {"op_fallbacks": fallbacks, "retries": retries}
 
     # stand-alone devices
     levels = [f".param level_{name}={need(values, 'level_' + name):.9g}" for name in LEVELS]
@@ -305,7 +334,9 @@ def main():
             if not zeros:
                 raise BenchError("the header names mismatch libraries without coefficients")
             print(f"model bench: floor run with {len(zeros)} mismatch coefficients at zero in {folder / 'floor'}", flush=True)
-            code, seconds["floor"] = wait_cpu(run_ngspice(folder / "floor", compose(DECK, header, netlist, zeros, blocks=False)))
+            code, seconds["floor"], retries = run_deck(
+                folder / "floor", lambda step: compose(DECK, header, netlist, zeros, blocks=False, step=step), "floor run")
+            values["retries"] += retries
             if code != 0:
                 raise BenchError(f"ngspice of the floor run exited with {code}")
             print(f"model bench: floor run finished after {seconds['floor']:.0f} CPU-s", flush=True)
@@ -362,6 +393,7 @@ def main():
         print(f"stage2_gain = {gain:.4g}")
     print(f"ro1_slice0 = {1 / need(values, 'go1_0'):.6g}")
     print(f"op_fallbacks = {values['op_fallbacks']}")
+    print(f"transient_retries = {values['retries']}")
     print(f"floor_mv = {1e3 * floor:.4g}")
     print(f"ripple_tran_mv = {1e3 * ripple_tran:.4g}")
     print(f"ripple_model_mv = {1e3 * ripple_model:.4g}")
