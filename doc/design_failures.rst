@@ -666,3 +666,52 @@ first), but failed with gmin of 1e-14 and gmin stepping first, so the result
 hangs on the path of the iterations. A loop over all eight slices of two
 samples with gmin set to 1e-14 in the control section failed on every slice.
 No robust start has been found yet. This is open.
+
+Loop sign of the real-number model
+----------------------------------
+
+The first cut of the model diverged within a few clock periods. The feedback
+chopper had been given the sign of the input chopper, but the Miller stage is
+non-inverting from the o1 current to OUTP - OUTN, so that sign closed a
+positive loop. The model's feedback chopper now pairs vgp with the opposite
+output, as `almslice_amp` crosses it, and its idle waveform then followed the
+transistors' of mc_cal sample 1.
+
+Model deck and stand-alone devices in one netlist
+-------------------------------------------------
+
+With the stand-alone stage-2 device and slice input in the model deck itself,
+every operating point of a slice alone on mismatch sample 2 of the extraction
+lost gmin and source stepping, also with those devices held at fixed levels
+or at 0 V, while mc_cal's deck converged on the same sample. The stand-alone
+devices now run in a deck of their own (`bench/model_devices.sp`) at the
+levels that the model deck prints.
+
+Calibration with CAL low after the block analyses
+-------------------------------------------------
+
+With the nine operating points and eleven ac analyses of the model deck ahead
+of its transient, sample 1 of the extraction calibrated with its CAL line at
+0 V: the controller stepped and set FLP, but CMP never rose. The transient now
+runs first, and the block analyses hold CAL and FLP low through 1 Ohm. The
+cause of the low CAL line is not found.
+
+Stage-2 offset through the weak servo
+-------------------------------------
+
+The servo of the slice offsets has a gain of 0.01, so it leaves the outputs
+100 times the offset apart, and stage 2's gain is only 64 to 71 on the
+extraction. The stage-2 input difference alone then misread the stage-2
+offset. A straight line through the nine operating points now gives the
+offset at balanced outputs.
+
+Floor run stopped in the release chain
+--------------------------------------
+
+On mismatch sample 4 of the extraction, the model bench's floor run (the
+kit's MOS mismatch coefficients at zero) stopped with a timestep too small at
+1.71028 ms, 10 us after DONE (run outside CI of 114af15), as the second-cut
+transients did at clock edges. The next version of the deck, which reads Co1
+with vg shorted, ran the same sample to its end. A transient of the model
+bench that stops now runs once more under a 0.8 us step bound, and the bench
+prints how many did.

@@ -277,6 +277,119 @@ outputs are low until its first step), settling near VCMO within about
 350 us, DONE rising at 1.80 ms, and the 200 mV output sine of the 2 mV input
 from then on.
 
+### Real-number model
+
+The model (`model/almslice_model.sv`, described with its equations and
+parameters in `model/README.md`) simulates the slices as transconductances
+with their offsets and FLP signs, the three choppers, the Miller integrator
+with the feedback network, the o1 nodes and stage 2, and the comparator of
+calibration (`model/almslice_comparator.sv`), driven by the controller's own
+RTL in Icarus. Between two clock edges it solves the linear circuit in closed
+form, so a draw of calibration takes about 7 ms of CPU. The output of the
+transistors is not a bare triangle. The stage-2 input must carry a voltage
+proportional to the first-stage current, and the output chopper reverses it
+at every edge. Through Cm it steps the output opposite to the ramp that
+follows, so the ripple is about 2.6 to 2.9 times the triangle that
+Gm Vos / (2 fclk Cm) predicts. The model follows this through the measured
+stage-2 transconductance.
+
+The model bench (`tools/model_bench.py`, bench `model`) runs, for each
+mismatch sample, one ngspice run of `bench/model.sp` on that sample: the
+calibration transient with its calibrated window (as mc_cal measures it,
+without mc_cal's idle millisecond and uncalibrated window), then each slice
+alone with the servo for its offset and with a differential short of o1 for
+its Gm, and the small-signal readings of Cp, Co1, Ro1 and the stage-2
+offset. Stand-alone kit devices at the levels of that run give Cm, Cin, Cfb,
+the stage-2 transconductance and current and the readout's load
+(`bench/model_devices.sp`). A second run of the same deck with the kit's MOS
+mismatch coefficients set to zero gives the floor. The MIM capacitors keep
+their area mismatch there, because the kit draws it inside `cap_cmim`, and
+on the extraction this floor reads 0.051 to 0.055 mV against 0.054 mV for
+the run without mismatch (runs outside CI of 114af15). The model then runs on
+those parameters and the bench prints model.ripple_error_pct, the error of
+the model's calibrated ripple against the transistors' in percent of the
+latter, with both ripples, the parameters and the decisions of both sides.
+When a transient of the bench stops with a timestep too small, it runs once
+more under a 0.8 us step bound in place of 1 us and prints
+`transient_retries`.
+
+Model (M) against transistors (T), calibrated ripple at tt on the extraction
+of the slice array, the four samples of model_agreement (`make model-check`,
+runs outside CI of 5a4ca3e, sample 2 of 114af15, whose deck read Co1 without
+the vg short):
+
+| Sample | T (mV) | M (mV) | Error | Decisions that differ |
+|---|---|---|---|---|
+| 1 | 18.37 | 10.08 | 45.15 % | 1 (cycle 5) |
+| 2 | 12.80 | 12.02 | 6.10 % | none |
+| 3 | 14.52 | 13.56 | 6.62 % | none |
+| 4 | 5.00 | 4.95 | 0.90 % | none |
+
+The mean error is 14.7 % against the specification's 25 %. In sample 1
+slice 4 reads +332 uV in place and the transistors decide it low in cycle 5,
+after slice 3 (-4653 uV) was decided low, while the model decides it high.
+That one decision changes the flip word (109 against 125) and makes the
+whole error of that sample. The mc_cal testbench counts the same decision as
+wrong against the slice's offset.
+
+calstats (`tools/calstats.py`, bench `calstats`) takes the model's
+parameters from its own run at tt without mismatch (the same deck and
+devices), the floor from that run's calibrated ripple, and the spread of a
+slice's offset from the kit's threshold mismatch coefficients of the slice's
+NMOS and PMOS inputs, weighted by their shares of the slice's Gm (2.71 mV).
+It then runs the model over offset draws from seed 1 and prints the mean
+calibrated over the mean uncalibrated ripple. With the 400 draws of CI it
+reads 0.233 (41.88 and 9.759 mV, run outside CI of 5a4ca3e, extraction)
+against the stretch limit of 0.3 (model). `make cal-stats` runs the long
+record of 100,000 draws.
+
+### Controller testbench and reset test
+
+`bench/logic/almslice_cal_tb.sv` runs the controller's RTL in Icarus with the
+model's comparator. For 2,000 draws of eight slice offsets from seed 1 and
+12 chosen cases (all offsets zero, every slice at the comparator's edge, all
+positive, all negative, all on target, all against target), in both modes, it
+compares EN, FLP, CAL and DONE a quarter period after every rising clock edge
+with its own table of the Operation section of the plan, written apart from
+the RTL. It also checks that CAL lasts exactly 14 cycles, that nothing
+toggles after DONE (200 cycles every 50th draw) while CMP and MODE change,
+that MODE moves only EN, that a fall of RST_N in a random cycle clears FLP
+and restarts calibration, and that CMP follows the sign of the group's
+current away from the comparator's edge. The reset test
+(`bench/logic/almslice_cal_reset_tb.sv`) starts from unknown registers, from
+RST_N unknown at power-up and from 300 random register states, and counts
+every unknown or floating output from one clock after reset on.
+`tools/logic_bench.py` (bench `logic`, `make logic`) runs both and prints
+logic.failures and logic.reset_unknowns, 0 and 0 (`signoff sim` outside CI
+of dbd8f1e). Six other controller faults, tried outside the repository
+(phase II targets inverted, 15 cycles, FLP not cleared at reset, the wrong
+narrow-mode EN, a restart after DONE, and a set in place of a toggle), each
+made the testbench fail.
+
+### Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project, and each
+must turn a passing row into a failing one.
+
+| Fault | Patch | Row that catches it | Figure with the fault |
+|---|---|---|---|
+| Slice array with one via missing | `tests/faults/array_via.patch` | LVS of `signoff/slice_array.toml` | LVS mismatch |
+| Feedback chopper with its two phases exchanged | `tests/faults/feedback_chopper_phase.patch` | pm_wide | -100.7, -99.1 and -102.2 deg at tt, ss_cold and ff_hot (79.3, 80.9 and 77.8 deg clean) |
+| Controller targeting quad 1 positive | `tests/faults/logic_quad1.patch` | logic_bench | 15,928 failures |
+| Stage-2 output equalizer gated by CAL and CALB instead of CRST and CRSTB | `tests/faults/stage2_equalizer_phase.patch` | model_agreement | printed by the faults check of CI |
+
+The feedback chopper fault turns the main loop's feedback positive, while
+gain_wide and bw_wide stay within their limits (40.15 dB and 576 Hz at tt).
+The stage-2 equalizer fault holds OUTP and OUTN together for the whole of
+calibration, so every decision repeats the readout's earlier state (DR6),
+while normal operation is untouched: on mc_cal sample 1 at tt every CMP is
+high, the flip word reads 150 instead of 109 and the calibrated ripple
+27.67 mV instead of 18.37 mV, and on sample 2 every CMP is low, 105 instead of
+235 and 62.88 mV instead of 12.80 mV, with the uncalibrated ripple unchanged
+(runs outside CI, extraction). The model, whose equalizer is ideal, keeps
+the clean decisions. ripple_floor does not catch it (0.0533 against
+0.0540 mV), because without mismatch every decision is low either way.
+
 ### Slice array layout
 
 The slice array is drawn by `tools/draw_slice_array.py` (`make layout`) from
@@ -363,7 +476,7 @@ DONE (see above, pending).
 
 ## Set-up
 
-You need the machine's ngspice 45, Verilator, the IHP SG13G2 kit under
+You need the machine's ngspice 45, Verilator, Icarus Verilog 13, the IHP SG13G2 kit under
 `$PDK_ROOT` and the sign-off command `signoff`, which this project needs and
 does not contain. Only a run whose last line reads `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that every failing item is on the pending list.
@@ -394,8 +507,11 @@ mismatch samples, the fewest that `signoff sim` takes, and SEED selects
 another draw of both (a single sample cannot be selected). `make layout`
 draws the slice array into `build/gds/slice_array.gds`, `make pex` extracts
 its capacitance and prints the wiring capacitance, and `make layout-plot`
-redraws `doc/slice_array_layout.png`. `make model-check` and `make cal-stats`
-are not built yet and stop with a message.
+redraws `doc/slice_array_layout.png`. `make model-check` runs the model bench
+on the four samples of model_agreement at tt (MODEL_SAMPLES and MODEL_SEED
+select others), `make cal-stats` runs calstats with 100,000 draws
+(CAL_STATS_DRAWS) and keeps its output in `build/run/cal_stats.log`, and
+`make logic` runs the controller testbench and reset test.
 
 ## Files
 
@@ -403,11 +519,13 @@ are not built yet and stop with a message.
 |---|---|
 | `spice/` | one block a file, hand-written subcircuits |
 | `rtl/almslice_cal.sv` | calibration controller and its d_cosim wrapper |
+| `model/` | real-number model of the amplifier and its comparator, with its own description |
+| `bench/logic/` | controller testbench and reset test, in Icarus |
 | `bench/` | ngspice testbenches of the sign-off rows, `bench/block/` those of single blocks |
 | `bench/lib/` | transient testbench body and measurements shared by testbenches, tested by `tests/run_measure_tests.py` |
 | `signoff/` | sign-off configurations of the amplifier and of the slice array, the locked limits and the pending list |
 | `config/` | configurations run outside CI: the crossing corners, and func on mismatch samples |
-| `tools/` | layout script of the slice array, plot scripts, results table, generator of the CLK source |
+| `tools/` | model bench, calstats, model runner, logic bench runner, layout script of the slice array, plot scripts, results table, generator of the CLK source |
 | `tests/` | tests of the measurements, and `tests/faults/` with the planted faults |
 | `doc/` | design review table, design failures, and the plots of this README |
 
@@ -447,3 +565,11 @@ about 614 CPU-minutes (pending). tran took 39.2 of its 40 minutes there, so
 the time-outs of tran, func and psrr are now 90 minutes and that of mc_cal
 45 minutes. The CI run of 086c447 took 76.5 minutes and about 566 CPU-minutes (the sum
 of its runs' times).
+
+A sample of the model bench on the extracted array takes 886 to 942 CPU-s
+(its block run about 590 s, the floor run about 335 s; runs outside CI of
+5a4ca3e, with up to seven other runs), except sample 2, whose slice operating
+points reach a solution only through ngspice's transient fallback and whose
+block run alone took 1,625 s (run of 114af15). calstats takes about 470 CPU-s
+for its block run and about 60 s for 400 draws, the logic bench about
+2.4 CPU-minutes.

@@ -15,7 +15,13 @@ balanced flip word cancels it. The comparator sees the slice offsets vos_k
 alone. The uncalibrated ripple of a run without mismatch gives the size of
 vos_chop, and the phase of its output waveform against CLK gives the sign:
 vos_chop is positive when that waveform follows the one of a positive slice
-offset.
+offset. Fitted to the mc_cal run without mismatch of the CI run of 2ff709b
+(4.84 mV uncalibrated, 0.054 mV calibrated), it reads +61.0 uV. Over the 16
+mismatch samples of that run it brought the model's uncalibrated ripple
+closer to the transistors' (mean error 7.7 to 5.1 mV) but moved the
+calibrated ripple of 7 of the 10 samples with the same flip word further
+away (4.1 to 4.8 mV), so it is not one equal value for every slice. The
+model bench and calstats leave it at zero.
 
 The input, feedback and output choppers share the sign s = +1 while CLK is
 high. Between two edges the circuit is linear with constant inputs:
@@ -71,23 +77,22 @@ ripple is about 2.6 to 2.9 times the bare triangle Gm1 Vos / (2 fclk cm).
 
 ### Parameters
 
-| Name | Meaning | Unit | Model bench | calstats |
+| Name | Meaning | Unit | Model bench (each mismatch sample) | calstats (tt, no mismatch) |
 |---|---|---|---|---|
-| fclk | chopper and calibration clock | Hz | deck | file |
-| gm0 .. gm7 | transconductance of each slice alone, in place | S | transistors, same sample | file |
-| vos0 .. vos7 | offset of each slice alone, in place, positive makes CMP high | V | transistors, same sample | drawn |
-| cm, cin, cfb | Miller, input and feedback capacitance of one side | F | design | file |
-| cp | other capacitance on one virtual ground | F | extraction | file |
-| co1 | one o1 node to ground | F | design | file |
-| ro1 | o1p to o1n, every slice enabled | Ohm | transistors | file |
-| gm_stage2 | one stage-2 input device | S | transistors | file |
-| i2 | current of one stage-2 side | A | design | file |
-| vos_stage2 | stage-2 offset referred to o1 | V | transistors | file |
-| cl | load of one output with the readout | F | design | file |
-| floor | calibrated ripple of a run without mismatch, peak to peak | V | transistors | file |
-| vos_chop | offset of every slice while the choppers run, inverted by FLP (default 0) | V | uncalibrated ripple of the run without mismatch | file |
-| sigma | offset sigma of one slice | V | not used | file or `--sigma` |
-| tidle, trst, tsettle | idle time, RST_N rise, settling after DONE | s | deck | file |
+| fclk | chopper and calibration clock | Hz | deck | deck |
+| gm0 .. gm7 | transconductance of each slice alone | S | in place, small-signal current into a differential short of o1 | as the model bench |
+| vos0 .. vos7 | offset of each slice alone, positive makes CMP high | V | in place, operating point with the servo | drawn with sigma |
+| cm, cin, cfb | Miller, input and feedback capacitance of one side | F | stand-alone kit devices of the same size | as the model bench |
+| cp | other capacitance on one virtual ground | F | in place, vg capacitance less cin and cfb | as the model bench |
+| co1 | one o1 node to ground | F | in place, o1 capacitance with vg shorted, less cm | as the model bench |
+| ro1 | o1p to o1n, every slice enabled | Ohm | in place, small-signal | as the model bench |
+| gm_stage2, i2 | one stage-2 input device and its current | S, A | stand-alone device at the levels of the block run | as the model bench |
+| vos_stage2 | stage-2 offset referred to o1 | V | line through the nine operating points of the servo | as the model bench |
+| cl | load of one output with the readout | F | 4.5 pF plus a stand-alone readout input | as the model bench |
+| floor | calibrated ripple of a run without mismatch, peak to peak | V | run with the kit's MOS mismatch coefficients at zero | its own calibrated ripple |
+| vos_chop | offset of every slice while the choppers run, inverted by FLP (default 0) | V | not used | not used |
+| sigma | offset sigma of one slice | V | not used | kit's threshold mismatch coefficients of the slice inputs, weighted by their share of Gm |
+| tidle, trst, tsettle | idle time, RST_N rise, settling after DONE | s | 0, 20 us, 1 ms | 1 ms idle |
 | vin | DC input difference (default 0) | V | not used | not used |
 | hyst | readout hysteresis, full width (default 3.6e-3) | V | not used | not used |
 | fine_step | sampling step in the windows, a divisor of the half period (default 1e-6) | s | not used | not used |
