@@ -111,13 +111,11 @@ GSV xcore.xamp.vgp xcore.xamp.vgn senn senp {gservo}
 RSV xcore.xamp.vgp xcore.xamp.vgn {rservo}
 
 * small-signal probes, all off until the control section alters them
-* CSH and VSH short o1 differentially, CVG shorts vg differentially, COP and
-* CON ground the outputs.
+* CSH and VSH short o1 differentially, COP and CON ground the outputs.
 IVG xcore.xamp.vgn xcore.xamp.vgp dc 0 ac 0
 IO1 xcore.xamp.o1n xcore.xamp.o1p dc 0 ac 0
 CSH xcore.xamp.o1p o1short 1e-21
 VSH o1short xcore.xamp.o1n 0
-CVG xcore.xamp.vgp xcore.xamp.vgn 1e-21
 COP outp 0 1e-21
 CON outn 0 1e-21
 
@@ -193,13 +191,11 @@ while slice < 9
   alter CSH = 1e-21
   alter IVG acmag=0
 
-  * o1 load at 10 Hz, outputs and vg grounded, current into o1
-  * vg is shorted, as calibration shorts it. Without the short co1 read 1.1
-  * to 1.85 pF over four mismatch samples of the extracted array. With it
-  * the schematic without mismatch reads 1.04 pF against 1.05 pF; the
-  * samples were not rerun.
+  * o1 load at 10 Hz, outputs grounded, current into o1
+  * vg is not shorted here, although calibration shorts it. A 1 F short
+  * broke the transient fallback of the operating point on mismatch
+  * sample 2 of the extracted array, whose points need that fallback.
   if (slice = 0) | (slice = 8)
-    alter CVG = 1
     alter COP = 1
     alter CON = 1
     alter IO1 acmag=1
@@ -210,7 +206,6 @@ while slice < 9
     let co1_f = 2 * imag(yo1) / omega
     echo "block_go1_{$number} = $&go1_s"
     echo "block_co1m_{$number} = $&co1_f"
-    alter CVG = 1e-21
     alter COP = 1e-21
     alter CON = 1e-21
     alter IO1 acmag=0

@@ -715,3 +715,17 @@ transients did at clock edges. The next version of the deck, which reads Co1
 with vg shorted, ran the same sample to its end. A transient of the model
 bench that stops now runs once more under a 0.8 us step bound, and the bench
 prints how many did.
+
+Co1 reading on mismatch sample 2
+--------------------------------
+
+The slice operating points of mismatch sample 2 of the extraction converge
+only through ngspice's transient fallback. When the model deck shorted vg
+through 1 F while it read the o1 load (as calibration shorts vg), that
+fallback failed with a timestep too small and the reading came out NaN (run
+outside CI of 5a4ca3e), and the sample also outlasted the bench's
+60 minutes beside eight other runs. The deck reads Co1 without the vg short
+again, as in 114af15, where sample 2 ran to its end, and the bench's time-out
+is 120 minutes. Without the short Co1 reads 1.1 to 1.85 pF over the four
+samples, so the comparator of the model sees a Co1 that the vg short would
+have set near 1.05 pF.

@@ -315,8 +315,9 @@ more under a 0.8 us step bound in place of 1 us and prints
 
 Model (M) against transistors (T), calibrated ripple at tt on the extraction
 of the slice array, the four samples of model_agreement (`make model-check`,
-runs outside CI of 5a4ca3e, sample 2 of 114af15, whose deck read Co1 without
-the vg short):
+runs outside CI of 5a4ca3e, whose deck read Co1 with vg shorted, and sample 2
+of 114af15, whose deck read it without the short, as the deck does again
+now; see design failures, Co1 reading on mismatch sample 2):
 
 | Sample | T (mV) | M (mV) | Error | Decisions that differ |
 |---|---|---|---|---|
