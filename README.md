@@ -333,6 +333,22 @@ That one decision changes the flip word (109 against 125) and makes the
 whole error of that sample. The mc_cal testbench counts the same decision as
 wrong against the slice's offset.
 
+On 20 further samples (seeds 10001 to 10020 of `make model-check
+MODEL_SAMPLES=20 MODEL_SEED=1` with `--schematic`, that is with the array's
+schematic, run outside CI of 5a4ca3e, whose deck still read Co1 with vg
+shorted), 11 samples gave a figure: 9.73, 20.04, 37.26, 22.14, 42.62, 1.59,
+11.17, 20.10, 28.68, 28.33 and 9.46 %, a mean of 21.0 % and a median of
+20.1 % (standard deviation 12.6 %). The errors run highest where the
+calibrated ripple is small (3.5 to 4.1 mV in the two samples above 37 %).
+Only sample 10002 differs in one decision. Sample 10009 lost its operating
+point to the vg short (see design failures, Co1 reading on mismatch sample
+2). Of the other eight, two outlasted the bench's 60-minute time-out at the
+lowest priority beside a CI run, and the run was stopped before the last six
+finished. A mean over
+four samples therefore lands near the 25 % of the specification, and the
+spread is wide. The case without mismatch, where both sides must give only
+the floor, has not been run.
+
 calstats (`tools/calstats.py`, bench `calstats`) takes the model's
 parameters from its own run at tt without mismatch (the same deck and
 devices), the floor from that run's calibrated ripple, and the spread of a
@@ -342,7 +358,9 @@ It then runs the model over offset draws from seed 1 and prints the mean
 calibrated over the mean uncalibrated ripple. With the 400 draws of CI it
 reads 0.233 (41.88 and 9.759 mV, run outside CI of 5a4ca3e, extraction)
 against the stretch limit of 0.3 (model). `make cal-stats` runs the long
-record of 100,000 draws.
+record of 100,000 draws, which reads 0.2322 (42.38 and 9.84 mV, run outside
+CI of e584cab, extraction, where the deck reads Co1 without the vg short).
+calstats has not been run with the quad 1 controller fault.
 
 ### Controller testbench and reset test
 
