@@ -154,6 +154,9 @@ def test_step_bound():
     stopped = "doAnalyses: TRAN:  Timestep too small; time = 0.00171028, timestep = 1.25e-18: cause unrecorded.\n"
     check("a stopped transient is recognised", model_bench.STOPPED.search("note\n" + stopped) is not None)
     check("a clean log is not taken for a stop", model_bench.STOPPED.search(log_case("model_blocks_known")) is None)
+    note = model_bench.retry_note(stopped, "floor run")
+    check("the rerun note gives the time of the stop", "at 1.7103 ms" in note and "floor run" in note, note)
+    check("the rerun note does not repeat ngspice's error", "Timestep too small" not in note, note)
 
 
 def test_deck():

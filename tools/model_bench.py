@@ -226,6 +226,18 @@ def compose(deck, header, netlist, before=(), blocks=None, step=None):
     return "\n".join([title, f".include {header}", *before, f".include {netlist}", rest])
 
 
+def retry_note(line, what):
+    """Progress line for a rerun, with the time of the stop but not ngspice's words
+
+    signoff voids a run whose output repeats an ngspice error, and the rerun
+    that follows is a run of its own, so the note gives only where the
+    first one stopped. The stopped log stays beside the rerun as stopped.log.
+    """
+    moment = re.search(r"time\s*=\s*([-+0-9.eE]+)", line)
+    where = f" at {1e3 * float(moment[1]):.5g} ms" if moment else ""
+    return f"model bench: the {what} stopped{where} (see stopped.log), so it runs again with a 0.8 us step bound"
+
+
 def run_deck(folder, text_with_step, what):
     """Exit code, CPU seconds and retries of a deck run, with one retry after a stopped transient
 
@@ -240,7 +252,7 @@ def run_deck(folder, text_with_step, what):
     if not stopped:
         return code, seconds, 0
     log.rename(folder / "stopped.log")
-    print(f"model bench: the {what} stopped ({stopped[0].strip()}), so it runs again with a 0.8 us step bound", flush=True)
+    print(retry_note(stopped[0], what), flush=True)
     code, more = wait_cpu(run_ngspice(folder, text_with_step(RETRY_STEP)))
     return code, seconds + more, 1
 

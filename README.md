@@ -310,8 +310,12 @@ those parameters and the bench prints model.ripple_error_pct, the error of
 the model's calibrated ripple against the transistors' in percent of the
 latter, with both ripples, the parameters and the decisions of both sides.
 When a transient of the bench stops with a timestep too small, it runs once
-more under a 0.8 us step bound in place of 1 us and prints
-`transient_retries`.
+more under a 0.8 us step bound in place of 1 us, keeps the stopped log as
+`stopped.log`, notes the time of the stop and prints `transient_retries`.
+The note does not repeat ngspice's error line, because signoff voids a run
+whose output does. In the CI run of e584cab the floor run of sample 4 stopped
+at 1.71 ms and its rerun finished, but the note still quoted that line, so
+signoff counted the sample as giving no value although it printed 1.534 %.
 
 Model (M) against transistors (T), calibrated ripple at tt on the extraction
 of the slice array, the four samples of model_agreement (`make model-check`,
