@@ -318,17 +318,16 @@ at 1.71 ms and its rerun finished, but the note still quoted that line, so
 signoff counted the sample as giving no value although it printed 1.534 %.
 
 Model (M) against transistors (T), calibrated ripple at tt on the extraction
-of the slice array, the four samples of model_agreement (`make model-check`,
-runs outside CI of 5a4ca3e, whose deck read Co1 with vg shorted, and sample 2
-of 114af15, whose deck read it without the short, as the deck does again
-now; see design failures, Co1 reading on mismatch sample 2):
+of the slice array, the four samples of model_agreement, as the bench printed
+them in the CI run of e584cab (the deck that main holds, with the rerun note that
+still quoted ngspice, so signoff voided sample 4):
 
 | Sample | T (mV) | M (mV) | Error | Decisions that differ |
 |---|---|---|---|---|
-| 1 | 18.37 | 10.08 | 45.15 % | 1 (cycle 5) |
+| 1 | 18.37 | 10.31 | 43.87 % | 1 (cycle 5) |
 | 2 | 12.80 | 12.02 | 6.10 % | none |
-| 3 | 14.52 | 13.56 | 6.62 % | none |
-| 4 | 5.00 | 4.95 | 0.90 % | none |
+| 3 | 14.52 | 13.47 | 7.27 % | none |
+| 4 | 5.00 | 4.92 | 1.53 % | none |
 
 The mean error is 14.7 % against the specification's 25 %. In sample 1
 slice 4 reads +332 uV in place and the transistors decide it low in cycle 5,

@@ -84,7 +84,7 @@ ripple is about 2.6 to 2.9 times the bare triangle Gm1 Vos / (2 fclk cm).
 | vos0 .. vos7 | offset of each slice alone, positive makes CMP high | V | in place, operating point with the servo | drawn with sigma |
 | cm, cin, cfb | Miller, input and feedback capacitance of one side | F | stand-alone kit devices of the same size | as the model bench |
 | cp | other capacitance on one virtual ground | F | in place, vg capacitance less cin and cfb | as the model bench |
-| co1 | one o1 node to ground | F | in place, o1 capacitance with vg shorted, less cm | as the model bench |
+| co1 | one o1 node to ground | F | in place, o1 capacitance with the outputs grounded, less cm | as the model bench |
 | ro1 | o1p to o1n, every slice enabled | Ohm | in place, small-signal | as the model bench |
 | gm_stage2, i2 | one stage-2 input device and its current | S, A | stand-alone device at the levels of the block run | as the model bench |
 | vos_stage2 | stage-2 offset referred to o1 | V | line through the nine operating points of the servo | as the model bench |
