@@ -2,7 +2,10 @@ almslice model: slice parameters in place and the calibrated ripple of one sampl
 * The command of the model bench puts the kit's header and the netlist of the
 * listed cells, the slice array among them, ahead of this deck, so that the
 * netlist's definitions win. It also replaces the root variable and may set
-* blocks=0.
+* blocks=0 (the calibration transient alone) or calib=0 (the block analyses
+* alone, of the slices from slicefirst to slicelast), so that these run side by side
+* on one mismatch draw: the header's fixed seed and the same netlist give
+* each run the same draw.
 .include $ROOT/spice/almslice_amp.spice
 .include $ROOT/spice/almslice_core.spice
 .include $ROOT/spice/almslice.spice
@@ -10,8 +13,14 @@ almslice model: slice parameters in place and the calibrated ripple of one sampl
 * Integrate as mc_cal does, gear under a 1 us step bound (see the tran line).
 .option method=gear reltol=1e-4
 
-* With blocks=0 the deck runs the calibration transient alone.
+* With blocks=0 the deck runs the calibration transient alone, with calib=0
+* the block analyses alone.
 .param blocks=1
+.param calib=1
+* The block analyses take the slices from slicefirst to slicelast, 8 meaning all eight
+* at once, so that the command can share them out among runs.
+.param slicefirst=0
+.param slicelast=8
 .param wide=1 alone=-1 vdc=0
 * Calibration starts 20 us after the start instead of after mc_cal's idle
 * millisecond and uncalibrated window, because only the calibrated ripple
@@ -26,6 +35,9 @@ almslice model: slice parameters in place and the calibrated ripple of one sampl
 .csparam tsettle={tsettle}
 .csparam fclk={fclk}
 .csparam blocks={blocks}
+.csparam calib={calib}
+.csparam slicefirst={slicefirst}
+.csparam slicelast={slicelast}
 .param tmax=1u
 .csparam tmax={tmax}
 
@@ -135,13 +147,15 @@ save v(outp) v(outn) v(done) v(cal) v(cmp) v(clk) v(rst_n)
 save v(flp0) v(flp1) v(flp2) v(flp3) v(flp4) v(flp5) v(flp6) v(flp7)
 
 * calibration transient
-echo "block_tstop = $&tstop"
-tran 1u $&tstop 0 $&tmax
-set wr_singlescale
-set wr_vecnames
-wrdata outputs.txt v(outp) v(outn) v(cal) v(done)
-wrdata decisions.txt v(clk) v(rst_n) v(cal) v(cmp) v(flp0) v(flp1) v(flp2) v(flp3) v(flp4) v(flp5) v(flp6) v(flp7)
-echo "block_transient_end = $&tstop"
+if calib > 0.5
+  echo "block_tstop = $&tstop"
+  tran 1u $&tstop 0 $&tmax
+  set wr_singlescale
+  set wr_vecnames
+  wrdata outputs.txt v(outp) v(outn) v(cal) v(done)
+  wrdata decisions.txt v(clk) v(rst_n) v(cal) v(cmp) v(flp0) v(flp1) v(flp2) v(flp3) v(flp4) v(flp5) v(flp6) v(flp7)
+  echo "block_transient_end = $&tstop"
+end
 
 * block analyses with every node saved, their counters in the constant plot
 save all
@@ -149,8 +163,8 @@ setplot const
 if blocks > 0.5
 
 * each slice alone, then all eight
-let slice = 0
-while slice < 9
+let slice = slicefirst
+while slice < slicelast + 1
   alterparam alone = $&slice
   reset
   set number = "$&slice"
@@ -213,6 +227,7 @@ while slice < 9
 
   let slice = slice + 1
 end
+echo "block_analyses_end = 1"
 
 end
 

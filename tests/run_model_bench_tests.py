@@ -88,6 +88,30 @@ def test_parameters():
     check("a block operating point reached by the fallback is counted",
           model_bench.check_log(log_case("model_blocks_no_op"), "fallback") == 1)
     check("a clean log counts no fallback", model_bench.check_log(log_case("model_blocks_known"), "clean") == 0)
+    # the runs of block analyses take every slice once, all eight last
+    covered = [k for first, last in model_bench.ANALYSES for k in range(first, last + 1)]
+    check("the runs of block analyses take slices 0 to 8 once each", covered == list(range(9)), str(covered))
+    check("the last run of block analyses holds all eight slices", model_bench.ANALYSES[-1][1] == 8)
+    check("values of two runs join", model_bench.merged({"cm": 1.0}, {"cin": 2.0}, "runs") == {"cm": 1.0, "cin": 2.0})
+    fails("a value printed by two runs fails", lambda: model_bench.merged({"cm": 1.0}, {"cm": 1.0}, "runs"))
+    # the calibration transient and the block analyses as runs of their own
+    known = log_case("model_blocks_known")
+    transient_only = "\n".join(line for line in known.splitlines()
+                                if line.startswith(("Circuit", "block_tstop", "block_transient_end", "ngspice")))
+    analyses_only = "\n".join(line for line in known.splitlines()
+                               if not line.startswith(("block_tstop", "block_transient_end")))
+    check("a transient alone passes without block analyses",
+          model_bench.check_log(transient_only, "transient", analyses=False) == 0)
+    fails("a transient alone fails where the block analyses are due", lambda: model_bench.check_log(transient_only, "both"))
+    check("block analyses alone pass without a transient",
+          model_bench.check_log(analyses_only, "analyses", transient=False) == 0)
+    fails("block analyses alone fail where the transient is due", lambda: model_bench.check_log(analyses_only, "both"))
+    fails("block analyses without their end mark fail",
+          lambda: model_bench.check_log(analyses_only.replace("block_analyses_end = 1", ""), "analyses", transient=False))
+    no_op = log_case("model_blocks_no_op")
+    check("a fallback of the block analyses alone is counted",
+          model_bench.check_log(no_op.replace("block_transient_end", "x_end").replace("block_tstop", "x_tstop"),
+                                "analyses", transient=False) == 1)
     wild = log_case("model_blocks_known").replace("block_vos_4 = 3.000000E-03", "block_vos_4 = 1.300000E-02")
     fails("an offset beyond the servo's range fails",
           lambda: model_bench.slice_parameters(model_bench.block_values(wild)))

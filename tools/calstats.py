@@ -94,7 +94,7 @@ def main():
         # block and calibration run
         values, seconds = model_bench.transistor_values(folder, header, netlist)
         params = {"fclk": 10e3} | model_bench.slice_parameters(values)
-        floor, _, _ = model_bench.calibrated_ripple(folder / "blocks", 0.5 * vdd, params["fclk"], model_bench.need(values, "tstop"))
+        floor, _, _ = model_bench.calibrated_ripple(folder / model_bench.TRANSIENT, 0.5 * vdd, params["fclk"], model_bench.need(values, "tstop"))
 
         # offset sigma from the kit's coefficients
         devices = input_devices(netlist.read_text(errors="replace"))

@@ -5,6 +5,8 @@ import os
 import re
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,6 +27,17 @@ ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulatio
 STOPPED = re.compile(r"^.*Timestep too small.*$", re.M)
 RETRY_STEP = "0.8u"
 NO_OPERATING_POINT = re.compile(r"source stepping failed|Transient op", re.I)
+# folders of one sample's runs: the calibration transient, the block analyses
+# on the same draw, and the run without mismatch
+TRANSIENT = "calibration"
+BLOCKS = "blocks"
+FLOOR = "floor"
+# slices of each run of block analyses, first and last, 8 meaning all eight;
+# the last run gives the levels of the stand-alone devices
+ANALYSES = ((0, 4), (5, 8))
+# ngspice children still running, so that a failed bench stops them all
+RUNNING = set()
+RUNNING_LOCK = threading.Lock()
 
 
 class BenchError(Exception):
@@ -127,25 +140,31 @@ def stage2_offset(values):
     return mean_y - slope * mean_x, 1 / slope
 
 
-def check_log(text, what):
-    """Fail on an ngspice error or an unfinished transient; count the operating points reached by the fallback
+def check_log(text, what, transient=True, analyses=True):
+    """Fail on an ngspice error or an unfinished part; count the operating points reached by the fallback
 
-    ngspice falls back to a transient operating point where gmin and source
-    stepping fail. Such a point of a slice alone is kept and counted, because
-    the readout is disabled there and the controller's outputs are low, so no
-    latch is left to settle, and on mismatch sample 2 of the extracted array
-    it read the same offset as mc_cal's converged point within 1 nV.
+    A log of the calibration transient must hold its start and end, and a
+    log of the block analyses their end. ngspice falls back to a transient
+    operating point where gmin and source stepping fail. Such a point of a
+    slice alone is kept and counted, because the readout is disabled there
+    and the controller's outputs are low, so no latch is left to settle, and
+    on mismatch sample 2 of the extracted array it read the same offset as
+    mc_cal's converged point within 1 nV.
     """
     found = ERRORS.search(text)
     if found:
         line = text[text.rfind("\n", 0, found.start()) + 1:text.find("\n", found.start())]
         raise BenchError(f"{what}: ngspice reports '{line.strip()}'")
-    transient = text.find("block_tstop")
-    if transient < 0:
-        raise BenchError(f"{what}: the transient never started")
-    end = text.find("block_transient_end", transient)
-    if end < 0:
-        raise BenchError(f"{what}: the transient did not finish")
+    end = 0
+    if transient:
+        start = text.find("block_tstop")
+        if start < 0:
+            raise BenchError(f"{what}: the transient never started")
+        end = text.find("block_transient_end", start)
+        if end < 0:
+            raise BenchError(f"{what}: the transient did not finish")
+    if analyses and "block_analyses_end" not in text[end:]:
+        raise BenchError(f"{what}: the block analyses did not finish")
     return text.count("Transient op finished", end)
 
 
@@ -211,7 +230,7 @@ def set_param(body, deck, name, default, value):
     return body.replace(line, f".param {name}={value}\n")
 
 
-def compose(deck, header, netlist, before=(), blocks=None, step=None):
+def compose(deck, header, netlist, before=(), blocks=None, step=None, calib=None, slices=None):
     """Deck text: its title, the header, the given lines, the netlist, then the deck
 
     The netlist comes before the deck's own includes, because ngspice keeps
@@ -220,6 +239,11 @@ def compose(deck, header, netlist, before=(), blocks=None, step=None):
     body = deck.read_text().replace("$ROOT", str(ROOT))
     if blocks is not None:
         body = set_param(body, deck, "blocks", "1", int(blocks))
+    if calib is not None:
+        body = set_param(body, deck, "calib", "1", int(calib))
+    if slices is not None:
+        body = set_param(body, deck, "slicefirst", "0", int(slices[0]))
+        body = set_param(body, deck, "slicelast", "8", int(slices[1]))
     if step is not None:
         body = set_param(body, deck, "tmax", "1u", step)
     title, rest = body.split("\n", 1)
@@ -258,30 +282,86 @@ def run_deck(folder, text_with_step, what):
 
 
 def transistor_values(folder, header, netlist):
-    """Values of the block run and of the stand-alone devices at its levels, and their CPU seconds"""
-    print(f"model bench: block and calibration run in {folder / 'blocks'}", flush=True)
-    code, seconds, retries = run_deck(folder / "blocks", lambda step: compose(DECK, header, netlist, blocks=True, step=step),
-                                      "block run")
-    if code != 0:
-        raise BenchError(f"ngspice of the block run exited with {code}")
-    print(f"model bench: block run finished after {seconds:.0f} CPU-s", flush=True)
-    text = (folder / "blocks" / "run.log").read_text(errors="replace")
-    fallbacks = check_log(text, "blocks run")
-    values = block_values(text) | {"op_fallbacks": fallbacks, "retries": retries}
+    """Values of the calibration transient, the block analyses and the stand-alone devices, and their CPU seconds
 
-    # stand-alone devices
-    levels = [f".param level_{name}={need(values, 'level_' + name):.9g}" for name in LEVELS]
-    print(f"model bench: stand-alone devices in {folder / 'devices'}", flush=True)
-    code, more = wait_cpu(run_ngspice(folder / "devices", compose(DEVICES, header, netlist, levels)))
-    if code != 0:
-        raise BenchError(f"ngspice of the devices run exited with {code}")
-    text = (folder / "devices" / "run.log").read_text(errors="replace")
-    check_devices_log(text)
-    devices = block_values(text)
-    twice = sorted(set(devices) & set(values))
+    The transient and the block analyses, shared out as ANALYSES says, run
+    side by side as ngspice runs of the same netlist under the same header,
+    so they see the same mismatch draw. The stand-alone devices follow the
+    run that holds all eight slices, at its levels.
+    """
+    def calibration():
+        print(f"model bench: calibration transient in {folder / TRANSIENT}", flush=True)
+        code, seconds, retries = run_deck(
+            folder / TRANSIENT, lambda step: compose(DECK, header, netlist, blocks=False, step=step), "calibration transient")
+        if code != 0:
+            raise BenchError(f"ngspice of the calibration transient exited with {code}")
+        print(f"model bench: calibration transient finished after {seconds:.0f} CPU-s", flush=True)
+        text = (folder / TRANSIENT / "run.log").read_text(errors="replace")
+        check_log(text, "calibration transient", analyses=False)
+        return block_values(text) | {"retries": retries}, seconds
+
+    def analyses(first, last):
+        where = folder / BLOCKS / f"slices_{first}_{last}"
+        print(f"model bench: block analyses of slices {first} to {last} in {where}", flush=True)
+        deck = compose(DECK, header, netlist, calib=False, slices=(first, last))
+        code, seconds = wait_cpu(run_ngspice(where, deck))
+        if code != 0:
+            raise BenchError(f"ngspice of the block analyses of slices {first} to {last} exited with {code}")
+        print(f"model bench: block analyses of slices {first} to {last} finished after {seconds:.0f} CPU-s", flush=True)
+        text = (where / "run.log").read_text(errors="replace")
+        fallbacks = check_log(text, f"block analyses of slices {first} to {last}", transient=False)
+        values = block_values(text)
+        values.pop("analyses_end")
+        return values, fallbacks, seconds
+
+    def devices(values):
+        levels = [f".param level_{name}={need(values, 'level_' + name):.9g}" for name in LEVELS]
+        print(f"model bench: stand-alone devices in {folder / 'devices'}", flush=True)
+        code, seconds = wait_cpu(run_ngspice(folder / "devices", compose(DEVICES, header, netlist, levels)))
+        if code != 0:
+            raise BenchError(f"ngspice of the devices run exited with {code}")
+        text = (folder / "devices" / "run.log").read_text(errors="replace")
+        check_devices_log(text)
+        return block_values(text), seconds
+
+    def last_analyses():
+        values, fallbacks, seconds = analyses(*ANALYSES[-1])
+        more, more_seconds = devices(values)
+        return merged(values, more, "the block analyses and the devices run"), fallbacks, seconds + more_seconds
+
+    jobs = [calibration] + [lambda span=span: analyses(*span) for span in ANALYSES[:-1]] + [last_analyses]
+    (transient, tran_seconds), *parts = run_side_by_side(*jobs)
+    values = {"op_fallbacks": sum(fallbacks for _, fallbacks, _ in parts)}
+    for part, _, _ in parts:
+        values = merged(values, part, "two runs of block analyses")
+    values = merged(values, transient, "the calibration transient and the block analyses")
+    return values, tran_seconds + sum(seconds for _, _, seconds in parts)
+
+
+def merged(values, more, what):
+    """The union of two runs' values, which must not share a name"""
+    twice = sorted(set(values) & set(more))
     if twice:
-        raise BenchError(f"both runs printed {', '.join(twice)}")
-    return values | devices, seconds + more
+        raise BenchError(f"{what} both printed {', '.join(twice)}")
+    return values | more
+
+
+def run_side_by_side(*jobs):
+    """Results of the jobs, run in threads at once; the first failure stops every ngspice child and is raised"""
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        futures = [pool.submit(job) for job in jobs]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            stop_children()
+            raise
+
+
+def stop_children():
+    with RUNNING_LOCK:
+        for process in RUNNING:
+            if process.poll() is None:
+                process.kill()
 
 
 def run_ngspice(folder, text):
@@ -290,14 +370,20 @@ def run_ngspice(folder, text):
     log = open(folder / "run.log", "w")
     environment = dict(os.environ, ROOT=str(ROOT))
     # Buffer by line, so that the echoed values and ngspice's notes keep their order in the log.
-    return subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                            env=environment)
+    with RUNNING_LOCK:
+        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT, env=environment)
+        RUNNING.add(process)
+    log.close()
+    return process
 
 
 def wait_cpu(process):
     """Exit code and CPU seconds of a finished child"""
     _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
+    with RUNNING_LOCK:
+        RUNNING.discard(process)
     return process.returncode, usage.ru_utime + usage.ru_stime
 
 
@@ -336,33 +422,40 @@ def main():
         sys.exit(f"model bench: SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD must be set ({problem})")
 
     try:
-        # transistors of this sample, then with mismatch the run without it, one after the other
+        # transistors of this sample and, with mismatch, the run without it, side by side
         header_text = header.read_text()
         mismatch = re.search(r"(?im)^\.lib\s+\S+\s+\S+_mismatch\s*$", header_text) is not None
-        seconds = {}
-        values, seconds["blocks"] = transistor_values(folder, header, netlist)
-        if mismatch:
-            zeros = zero_mismatch(header_text)
-            if not zeros:
-                raise BenchError("the header names mismatch libraries without coefficients")
-            print(f"model bench: floor run with {len(zeros)} mismatch coefficients at zero in {folder / 'floor'}", flush=True)
-            code, seconds["floor"], retries = run_deck(
-                folder / "floor", lambda step: compose(DECK, header, netlist, zeros, blocks=False, step=step), "floor run")
-            values["retries"] += retries
+        zeros = zero_mismatch(header_text) if mismatch else []
+        if mismatch and not zeros:
+            raise BenchError("the header names mismatch libraries without coefficients")
+
+        def floor_run():
+            print(f"model bench: floor run with {len(zeros)} mismatch coefficients at zero in {folder / FLOOR}", flush=True)
+            code, cpu, retries = run_deck(
+                folder / FLOOR, lambda step: compose(DECK, header, netlist, zeros, blocks=False, step=step), "floor run")
             if code != 0:
                 raise BenchError(f"ngspice of the floor run exited with {code}")
-            print(f"model bench: floor run finished after {seconds['floor']:.0f} CPU-s", flush=True)
+            print(f"model bench: floor run finished after {cpu:.0f} CPU-s", flush=True)
+            return cpu, retries
+
+        seconds = {}
+        if mismatch:
+            (values, seconds["blocks"]), (seconds["floor"], retries) = run_side_by_side(
+                lambda: transistor_values(folder, header, netlist), floor_run)
+            values["retries"] += retries
+        else:
+            values, seconds["blocks"] = transistor_values(folder, header, netlist)
 
         # transistor figures
         params = {"fclk": 10e3}
         params |= slice_parameters(values)
         tstop = need(values, "tstop")
         threshold = 0.5 * vdd
-        ripple_tran, cmp_tran, flips_tran = calibrated_ripple(folder / "blocks", threshold, params["fclk"], tstop)
+        ripple_tran, cmp_tran, flips_tran = calibrated_ripple(folder / TRANSIENT, threshold, params["fclk"], tstop)
         if mismatch:
-            floor_log = (folder / "floor" / "run.log").read_text(errors="replace")
-            check_log(floor_log, "floor run")
-            floor, _, _ = calibrated_ripple(folder / "floor", threshold, params["fclk"], need(block_values(floor_log), "tstop"))
+            floor_log = (folder / FLOOR / "run.log").read_text(errors="replace")
+            check_log(floor_log, "floor run", analyses=False)
+            floor, _, _ = calibrated_ripple(folder / FLOOR, threshold, params["fclk"], need(block_values(floor_log), "tstop"))
         else:
             floor = ripple_tran
         params["floor"] = floor

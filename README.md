@@ -294,15 +294,23 @@ Gm Vos / (2 fclk Cm) predicts. The model follows this through the measured
 stage-2 transconductance.
 
 The model bench (`tools/model_bench.py`, bench `model`) runs, for each
-mismatch sample, one ngspice run of `bench/model.sp` on that sample: the
-calibration transient with its calibrated window (as mc_cal measures it,
-without mc_cal's idle millisecond and uncalibrated window), then each slice
+mismatch sample, `bench/model.sp` on that sample: the calibration transient
+with its calibrated window (as mc_cal measures it, without mc_cal's idle
+millisecond and uncalibrated window), and the block analyses: each slice
 alone with the servo for its offset and with a differential short of o1 for
 its Gm, and the small-signal readings of Cp, Co1, Ro1 and the stage-2
-offset. Stand-alone kit devices at the levels of that run give Cm, Cin, Cfb,
-the stage-2 transconductance and current and the readout's load
-(`bench/model_devices.sp`). A second run of the same deck with the kit's MOS
-mismatch coefficients set to zero gives the floor. The MIM capacitors keep
+offset. Stand-alone kit devices at the levels of the all-slice point give
+Cm, Cin, Cfb, the stage-2 transconductance and current and the readout's
+load (`bench/model_devices.sp`). A run of the same deck with the kit's MOS
+mismatch coefficients set to zero gives the floor. The calibration
+transient, the block analyses (slices 0 to 4 in one run, 5 to 8 in
+another) and the floor are ngspice runs of their own that go side by side,
+so a sample takes the time of its longest run rather than their sum. Every
+run of one sample reads the same netlist under the same header and its
+fixed seed, so it sees the same mismatch draw: on mismatch sample 1 the
+split runs printed every block value of the single run that did all of it
+in the CI run of e584cab, to the last digit, and the same figures (18.37
+and 10.31 mV, 43.87 %). The MIM capacitors keep
 their area mismatch there, because the kit draws it inside `cap_cmim`, and
 on the extraction this floor reads 0.051 to 0.055 mV against 0.054 mV for
 the run without mismatch (runs outside CI of 114af15). The model then runs on
