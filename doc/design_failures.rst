@@ -740,3 +740,16 @@ ngspice's error line, and signoff voids a run whose output holds such a line,
 so model_agreement read one of four samples without a value and failed. The
 progress line now gives only the time of the stop and names the kept
 `stopped.log`. This change was not run in CI before it was committed.
+
+Whole CI outlasted two hours
+----------------------------
+
+The CI run of e584cab was stopped at its limit of 7,200 s, in the faults
+stage. Its spec stage alone took 5,465 s on 8 cores (37,400 s of single-run
+time: psrr 14,233, mc_cal 10,953, model 4,991, func 4,012), and its tail was
+model sample 2, whose calibration transient, block analyses and floor ran
+one after another for 1,953 s. The stage-2 equalizer fault then runs the
+four model samples again. A sample of the model bench now runs its
+calibration transient, its block analyses in two runs (slices 0 to 4, and
+slices 5 to 8 with the stand-alone devices) and its floor side by side on
+one mismatch draw, so that it takes the time of its longest run.

@@ -596,10 +596,15 @@ the time-outs of tran, func and psrr are now 90 minutes and that of mc_cal
 45 minutes. The CI run of 086c447 took 76.5 minutes and about 566 CPU-minutes (the sum
 of its runs' times).
 
-A sample of the model bench on the extracted array takes 886 to 942 CPU-s
-(its block run about 590 s, the floor run about 335 s; runs outside CI of
-5a4ca3e, with up to seven other runs), except sample 2, whose slice operating
-points reach a solution only through ngspice's transient fallback and whose
-block run alone took 1,625 s (run of 114af15). calstats takes about 470 CPU-s
-for its block run and about 60 s for 400 draws, the logic bench about
+A sample of the model bench on the extracted array runs four ngspice runs
+side by side on one mismatch draw, and takes the time of the longest. On
+samples 10001 and 10002 (`make model-check MODEL_SEED=1`, outside CI, on
+the bench of 395669a, with up to seven other runs) the calibration transient took 405 and 368 CPU-s,
+the block analyses of slices 0 to 4 560 and 84 s, those of slices 5 to 8
+with the stand-alone devices 466 and 73 s, and the floor 344 and 354 s.
+Sample 10001, like sample 2 of CI, reaches its slice operating points only
+through ngspice's transient fallback, which makes its block runs long; in
+a single run, the block analyses of sample 2 took 1,407 s (outside CI, a
+version of the bench between 519d15a and 395669a). calstats takes about
+470 CPU-s for its block run and about 60 s for 400 draws, the logic bench about
 2.4 CPU-minutes.
