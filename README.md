@@ -406,7 +406,7 @@ must turn a passing row into a failing one.
 | Slice array with one via missing | `tests/faults/array_via.patch` | LVS of `signoff/slice_array.toml` | LVS mismatch |
 | Feedback chopper with its two phases exchanged | `tests/faults/feedback_chopper_phase.patch` | pm_wide | -100.7, -99.1 and -102.2 deg at tt, ss_cold and ff_hot (79.3, 80.9 and 77.8 deg clean) |
 | Controller targeting quad 1 positive | `tests/faults/logic_quad1.patch` | logic_bench | 15,928 failures |
-| Stage-2 output equalizer gated by CAL and CALB instead of CRST and CRSTB | `tests/faults/stage2_equalizer_phase.patch` | model_agreement | not shown yet: no faults check has run with it |
+| Stage-2 output equalizer gated by CAL and CALB instead of CRST and CRSTB | `tests/faults/stage2_equalizer_phase.patch` | model_agreement | 62.74 and 80.88 % on mismatch samples 1 and 2 at tt, a mean of 71.81 % (43.87 and 6.10 % clean), model bench on a copy with the patch, outside CI of 2a4303f |
 
 The feedback chopper fault turns the main loop's feedback positive, while
 gain_wide and bw_wide stay within their limits (40.15 dB and 576 Hz at tt).
