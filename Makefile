@@ -157,6 +157,8 @@ else
 		echo "$(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || status=1; \
 	done; \
+	echo "open items of signoff/pending:"; \
+	cat signoff/pending || status=1; \
 	exit $$status
 endif
 

@@ -753,3 +753,13 @@ four model samples again. A sample of the model bench now runs its
 calibration transient, its block analyses in two runs (slices 0 to 4, and
 slices 5 to 8 with the stand-alone devices) and its floor side by side on
 one mismatch draw, so that it takes the time of its longest run.
+
+With that, the CI run of 8d334bd took about 115 minutes on 8 cores: its
+spec stage 5,770 s with every core busy nearly throughout (the single runs
+add up to about 44,400 s), and its faults stage 1,007 s, in which signoff
+reruns model_agreement for the stage-2 equalizer fault with two samples at a
+time, and the two block runs of sample 2 (679 and 635 s, slice operating
+points through ngspice's transient fallback) were its tail. The benches now
+start longest first, so that short runs fill the cores at the end, and the
+block analyses go in three runs of three points. The whole run stays
+bound by its CPU time, which these two changes do not lower.

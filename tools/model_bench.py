@@ -34,7 +34,7 @@ BLOCKS = "blocks"
 FLOOR = "floor"
 # slices of each run of block analyses, first and last, 8 meaning all eight;
 # the last run gives the levels of the stand-alone devices
-ANALYSES = ((0, 4), (5, 8))
+ANALYSES = ((0, 2), (3, 5), (6, 8))
 # ngspice children still running, so that a failed bench stops them all
 RUNNING = set()
 RUNNING_LOCK = threading.Lock()
@@ -333,7 +333,7 @@ def transistor_values(folder, header, netlist):
     (transient, tran_seconds), *parts = run_side_by_side(*jobs)
     values = {"op_fallbacks": sum(fallbacks for _, fallbacks, _ in parts)}
     for part, _, _ in parts:
-        values = merged(values, part, "two runs of block analyses")
+        values = merged(values, part, "runs of block analyses")
     values = merged(values, transient, "the calibration transient and the block analyses")
     return values, tran_seconds + sum(seconds for _, _, seconds in parts)
 

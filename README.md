@@ -303,8 +303,9 @@ offset. Stand-alone kit devices at the levels of the all-slice point give
 Cm, Cin, Cfb, the stage-2 transconductance and current and the readout's
 load (`bench/model_devices.sp`). A run of the same deck with the kit's MOS
 mismatch coefficients set to zero gives the floor. The calibration
-transient, the block analyses (slices 0 to 4 in one run, 5 to 8 in
-another) and the floor are ngspice runs of their own that go side by side,
+transient, the block analyses (three runs of three points: slices 0 to 2,
+3 to 5, and 6, 7 and all eight) and the floor are ngspice runs of their own
+that go side by side,
 so a sample takes the time of its longest run rather than their sum. Every
 run of one sample reads the same netlist under the same header and its
 fixed seed, so it sees the same mismatch draw: on mismatch sample 1 the
@@ -327,8 +328,8 @@ signoff counted the sample as giving no value although it printed 1.534 %.
 
 Model (M) against transistors (T), calibrated ripple at tt on the extraction
 of the slice array, the four samples of model_agreement, as the bench printed
-them in the CI run of e584cab (the deck that main holds, with the rerun note that
-still quoted ngspice, so signoff voided sample 4):
+them in the CI run of 8d334bd (the same figures as in the CI run of e584cab,
+where signoff voided sample 4 for its rerun note):
 
 | Sample | T (mV) | M (mV) | Error | Decisions that differ |
 |---|---|---|---|---|
@@ -337,7 +338,9 @@ still quoted ngspice, so signoff voided sample 4):
 | 3 | 14.52 | 13.47 | 7.27 % | none |
 | 4 | 5.00 | 4.92 | 1.53 % | none |
 
-The mean error is 14.7 % against the specification's 25 %. In sample 1
+The mean error is 14.69 % against the specification's 25 %, and
+model_agreement passed (CI run of 8d334bd). The floor run of sample 4
+stopped once and ran to its end under the 0.8 us bound there too. In sample 1
 slice 4 reads +332 uV in place and the transistors decide it low in cycle 5,
 after slice 3 (-4653 uV) was decided low, while the model decides it high.
 That one decision changes the flip word (109 against 125) and makes the
@@ -367,8 +370,8 @@ slice's offset from the kit's threshold mismatch coefficients of the slice's
 NMOS and PMOS inputs, weighted by their shares of the slice's Gm (2.71 mV).
 It then runs the model over offset draws from seed 1 and prints the mean
 calibrated over the mean uncalibrated ripple. With the 400 draws of CI it
-reads 0.233 (41.88 and 9.759 mV, run outside CI of 5a4ca3e, extraction)
-against the stretch limit of 0.3 (model). `make cal-stats` runs the long
+reads 0.233 (41.67 and 9.71 mV, CI run of 8d334bd, extraction) against the
+stretch limit of 0.3 (model). `make cal-stats` runs the long
 record of 100,000 draws, which reads 0.2322 (42.38 and 9.84 mV, run outside
 CI of e584cab, extraction, where the deck reads Co1 without the vg short).
 calstats has not been run with the quad 1 controller fault.
@@ -406,7 +409,7 @@ must turn a passing row into a failing one.
 | Slice array with one via missing | `tests/faults/array_via.patch` | LVS of `signoff/slice_array.toml` | LVS mismatch |
 | Feedback chopper with its two phases exchanged | `tests/faults/feedback_chopper_phase.patch` | pm_wide | -100.7, -99.1 and -102.2 deg at tt, ss_cold and ff_hot (79.3, 80.9 and 77.8 deg clean) |
 | Controller targeting quad 1 positive | `tests/faults/logic_quad1.patch` | logic_bench | 15,928 failures |
-| Stage-2 output equalizer gated by CAL and CALB instead of CRST and CRSTB | `tests/faults/stage2_equalizer_phase.patch` | model_agreement | 62.74 and 80.88 % on mismatch samples 1 and 2 at tt, a mean of 71.81 % (43.87 and 6.10 % clean), model bench on a copy with the patch, outside CI of 2a4303f |
+| Stage-2 output equalizer gated by CAL and CALB instead of CRST and CRSTB | `tests/faults/stage2_equalizer_phase.patch` | model_agreement | 70.25 % at tt, the mean of 62.74, 80.88, 43.69 and 93.70 % on the four samples (14.69 % clean), faults stage of the CI run of 8d334bd |
 
 The feedback chopper fault turns the main loop's feedback positive, while
 gain_wide and bw_wide stay within their limits (40.15 dB and 576 Hz at tt).
@@ -594,14 +597,24 @@ sample (ngspice's own analysis time). The whole run took 83.4 minutes and
 about 614 CPU-minutes (pending). tran took 39.2 of its 40 minutes there, so
 the time-outs of tran, func and psrr are now 90 minutes and that of mc_cal
 45 minutes. The CI run of 086c447 took 76.5 minutes and about 566 CPU-minutes (the sum
-of its runs' times).
+of its runs' times). The CI run of 8d334bd, with the model bench, calstats,
+the logic bench and the three faults, took 114.6 minutes (6,878 s): its spec
+stage 5,770 s, in which the single runs add up to about 44,400 s (psrr
+about 2,650 s a sample beside the model bench's side-by-side runs, mc_cal
+670 to 1,080 s, func 1,253 to 1,960 s, tran 2,213 s), and its faults stage
+1,007 s, in which signoff reran model_agreement for the stage-2 equalizer
+fault two samples at a time (pending: cpu_budget).
 
-A sample of the model bench on the extracted array runs four ngspice runs
-side by side on one mismatch draw, and takes the time of the longest. On
-samples 10001 and 10002 (`make model-check MODEL_SEED=1`, outside CI, on
-the bench of 395669a, with up to seven other runs) the calibration transient took 405 and 368 CPU-s,
-the block analyses of slices 0 to 4 560 and 84 s, those of slices 5 to 8
-with the stand-alone devices 466 and 73 s, and the floor 344 and 354 s.
+A sample of the model bench on the extracted array runs five ngspice runs
+side by side on one mismatch draw, and takes the time of the longest. With
+the block analyses in two runs (slices 0 to 4, and 5 to 8 with the
+stand-alone devices), samples 10001 and 10002 (`make model-check
+MODEL_SEED=1`, outside CI, on the bench of 395669a, with up to seven other
+runs) took 405 and 368 CPU-s for the calibration transient, 560 and 84 s and
+466 and 73 s for the two block runs, and 344 and 354 s for the floor. In
+the faults stage of the CI run of 8d334bd, with two samples at a time on the
+8 cores, the two block runs of sample 2 took 679 and 635 s and its
+calibration transient 395 s.
 Sample 10001, like sample 2 of CI, reaches its slice operating points only
 through ngspice's transient fallback, which makes its block runs long; in
 a single run, the block analyses of sample 2 took 1,407 s (outside CI, a
