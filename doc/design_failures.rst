@@ -759,7 +759,10 @@ spec stage 5,770 s with every core busy nearly throughout (the single runs
 add up to about 44,400 s), and its faults stage 1,007 s, in which signoff
 reruns model_agreement for the stage-2 equalizer fault with two samples at a
 time, and the two block runs of sample 2 (679 and 635 s, slice operating
-points through ngspice's transient fallback) were its tail. The benches now
-start longest first, so that short runs fill the cores at the end, and the
-block analyses go in three runs of three points. The whole run stays
-bound by its CPU time, which these two changes do not lower.
+points through ngspice's transient fallback) were its tail. The block
+analyses now go in three runs of three points. Listing the benches longest
+first did not change the order in which the runs start: the CI run of
+9ea4d57 started ac, noise, startup, tran, func and mc_cal first as before,
+which follows the order of the specification's rows, so the benches stand
+in their first order again. The whole run stays bound by its CPU time,
+which neither change lowers.
