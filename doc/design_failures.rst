@@ -761,8 +761,9 @@ reruns model_agreement for the stage-2 equalizer fault with two samples at a
 time, and the two block runs of sample 2 (679 and 635 s, slice operating
 points through ngspice's transient fallback) were its tail. The block
 analyses now go in three runs of three points. Listing the benches longest
-first did not change the order in which the runs start: the CI run of
-9ea4d57 started ac, noise, startup, tran, func and mc_cal first as before,
-which follows the order of the specification's rows, so the benches stand
-in their first order again. The whole run stays bound by its CPU time,
-which neither change lowers.
+first did not change the order in which the runs start: a CI run of
+9ea4d57, stopped after ten minutes, had started ac, noise, startup, tran,
+func and mc_cal first as before, which follows the order of the
+specification's rows, so the benches stand in their first order again. The whole run stays bound by its CPU time,
+which neither change lowers: the CI run of 178c99e took 108.3 minutes
+(spec stage 5,530 s, faults stage 905 s).

@@ -607,7 +607,9 @@ stage 5,770 s, in which the single runs add up to about 44,400 s (psrr
 about 2,650 s a sample beside the model bench's side-by-side runs, mc_cal
 670 to 1,080 s, func 1,253 to 1,960 s, tran 2,213 s), and its faults stage
 1,007 s, in which signoff reran model_agreement for the stage-2 equalizer
-fault two samples at a time (pending: cpu_budget).
+fault two samples at a time. With the block analyses in three runs, the CI
+run of 178c99e took 108.3 minutes (6,500 s: spec stage 5,530 s, faults
+stage 905 s), and printed the same model figures (pending: cpu_budget).
 
 A sample of the model bench on the extracted array runs five ngspice runs
 side by side on one mismatch draw, and takes the time of the longest. With
