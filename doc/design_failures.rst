@@ -764,6 +764,9 @@ analyses now go in three runs of three points. Listing the benches longest
 first did not change the order in which the runs start: a CI run of
 9ea4d57, stopped after ten minutes, had started ac, noise, startup, tran,
 func and mc_cal first as before, which follows the order of the
-specification's rows, so the benches stand in their first order again. The whole run stays bound by its CPU time,
-which neither change lowers: the CI run of 178c99e took 108.3 minutes
-(spec stage 5,530 s, faults stage 905 s).
+specification's rows, so the benches stand in their first order again.
+The whole run stays bound by its CPU time, which neither change lowers:
+the CI run of 178c99e took 108.3 minutes (spec stage 5,530 s, faults
+stage 905 s). A cut at that depth is still open (pending: cpu_budget); the
+slice operating points that reach a solution only through ngspice's
+transient fallback make most of the model bench's block time on sample 2.
